@@ -1,0 +1,35 @@
+# Vistrel build, simulation and sign-off
+CORNER ?= tt
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all sim corners mc test check clean
+
+all:
+
+include mk/logic.mk
+
+all: $(LOGIC_OUTPUTS)
+
+# CONVERTER ON TRANSISTORS
+sim: all
+	$(SIGNOFF) sim signoff/vistrel.toml convert --corner $(CORNER)
+
+corners: all
+	scripts/record_runs.sh doc/runs/corners.txt convert ss_cold ff_hot
+
+mc: all
+	scripts/record_runs.sh doc/runs/mismatch.txt offset --samples 20 tt ss_cold
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+check: all test
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,138 @@
+Vistrel gap: non-overlap gap at the switch gates over the first 14 cycles of a conversion
+.include ../spice/vistrel.spice
+.include ../spice/core.spice
+.include ../spice/drivers.spice
+.include ../spice/switches.spice
+.include ../spice/caps.spice
+.include ../spice/ota.spice
+.include ../spice/cmfb.spice
+.include ../spice/bias.spice
+.include ../spice/comparator.spice
+.include ../build/spice/nonoverlap.spice
+.param vdd=1.2
+.param cycle=800n t0=2.0u
+
+* SUPPLY AND REFERENCES, through their source impedances
+* Every source ramps from zero with the supply, so the operating point is the unpowered circuit.
+VSUPPLY vdd_source 0 pwl(0 0 1u {vdd})
+RSUPPLY vdd_source vdd 1
+CSUPPLY vdd vss 100p
+VGROUND vss 0 0
+VREFP vrefp_source 0 pwl(0 0 1u 0.425)
+RREFP vrefp_source vrefp 1k
+VREFN vrefn_source 0 pwl(0 0 1u 0.175)
+RREFN vrefn_source vrefn 1k
+IBIAS vdd ibias pwl(0 0 1u 1u)
+RBIAS vdd ibias 10meg
+CBIAS vdd ibias 1p
+
+* INPUT, +0.1 V gives a subtract then an add in the first two steps
+VINP vinp_source 0 pwl(0 0 1u 0.6)
+VINN vinn_source 0 pwl(0 0 1u 0.5)
+RINP vinp_source vinp 1k
+RINN vinn_source vinn 1k
+
+* CLOCK AND RESET
+VCLOCK clock_source 0 pulse(0 {vdd} 0.4u 1n 1n 399n {cycle})
+RCLOCK clock_source clk 1k
+CCLOCK clk 0 10f
+VRESET reset_source 0 pwl(0 0 1.8u 0 1.801u {vdd})
+RRESET reset_source rst_n 1k
+CRESET rst_n 0 10f
+
+* SEQUENCER
+AIN [clk rst_n decision] [clk_d rst_n_d decision_d] input_bridge
+.model input_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
+ASEQ [clk_d rst_n_d decision_d] [smp_d bjn_d bot_d rst_d az_d zero_d join_d clr_d shr_d str_d crs_d
++ avc_d cma_d cmb_d pre_d strobe_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d valid_d] sequencer_model
+.model sequencer_model d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=0.2n
+AREQ [smp_d bjn_d bot_d rst_d az_d zero_d join_d clr_d shr_d str_d crs_d avc_d cma_d cmb_d pre_d strobe_d]
++ [smp_r bjn_r bot_r rst_r az_r zero_r join_r clr_r shr_r str_r crs_r avc_r cma_r cmb_r pre_r strobe_r] request_bridge
+.model request_bridge dac_bridge out_low=0 out_high={vdd} t_rise=0.15n t_fall=0.15n
+
+* CONVERTER
+XADC vinp vinn vrefp vrefn ibias smp_r bjn_r bot_r rst_r az_r zero_r join_r clr_r shr_r str_r crs_r avc_r cma_r cmb_r
++ pre_r strobe_r decision decisionb vdd vss vistrel
+CWDECISION decision vss 5f
+
+.control
+save v(vdd) v(xadc.smp) v(xadc.smpb) v(xadc.bjn_e) v(xadc.bjnb_e) v(xadc.bot_e) v(xadc.rst_e)
++ v(xadc.az) v(xadc.azb) v(xadc.zero) v(xadc.zerob) v(xadc.join) v(xadc.joinb) v(xadc.clr) v(xadc.clrb)
++ v(xadc.shr) v(xadc.fpl) v(xadc.str_e) v(xadc.crs_e) v(xadc.avc) v(xadc.cma) v(xadc.cmab) v(xadc.cmb) v(xadc.cmbb)
+tran 1n 13.3u 0 20n
+
+* KINDS: 0 on when high, 1 on when low, 2 early copy on when high, 3 early copy on when low
+set names = ( smp az zero join clr shr avc cma cmb smpb azb zerob joinb clrb cmab cmbb bjn_e bot_e rst_e fpl str_e crs_e bjnb_e )
+set kinds = ( 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 2 2 2 2 2 2 3 )
+meas tran supply find v(vdd) at=1.5u
+let threshold = supply/2
+let gap_min = 1
+let lead_min = 1
+let gap_edges = 0
+let lead_edges = 0
+
+* RISING CLOCK EDGES THAT END CYCLES 0 TO 12
+let edge = 1
+while edge le 13
+  let t_before = 2.0u + edge*0.8u - 10n
+  let t_after = 2.0u + edge*0.8u + 100n
+  let on_first = 1
+  let off_last = 0
+  let early_off_last = 0
+  let normal_off_first = 1
+  let ons = 0
+  let offs = 0
+  let early_offs = 0
+  let normal_offs = 0
+  let index = 1
+  while index le 23
+    set name = $names[$&index]
+    set kind = $kinds[$&index]
+    let crossing = -1
+    let rising = 0
+    meas tran level_before find v(xadc.$name) at=$&t_before
+    meas tran level_after find v(xadc.$name) at=$&t_after
+    if level_before lt threshold and level_after gt threshold
+      meas tran crossing when v(xadc.$name)=$&threshold rise=1 from=$&t_before to=$&t_after
+      let rising = 1
+    end
+    if level_before gt threshold and level_after lt threshold
+      meas tran crossing when v(xadc.$name)=$&threshold fall=1 from=$&t_before to=$&t_after
+    end
+    if crossing gt 0
+      let turns_on = rising
+      if $kind eq 1 or $kind eq 3
+        let turns_on = 1 - rising
+      end
+      if turns_on
+        let ons = ons + 1
+        let on_first = min(on_first, crossing)
+      else
+        let offs = offs + 1
+        let off_last = max(off_last, crossing)
+        if $kind ge 2
+          let early_offs = early_offs + 1
+          let early_off_last = max(early_off_last, crossing)
+        else
+          let normal_offs = normal_offs + 1
+          let normal_off_first = min(normal_off_first, crossing)
+        end
+      end
+    end
+    let index = index + 1
+  end
+  if ons gt 0 and offs gt 0
+    let gap_edges = gap_edges + 1
+    let gap_min = min(gap_min, on_first - off_last)
+  end
+  if early_offs gt 0 and normal_offs gt 0
+    let lead_edges = lead_edges + 1
+    let lead_min = min(lead_min, normal_off_first - early_off_last)
+  end
+  let edge = edge + 1
+end
+let gap_ns = gap_min*1e9
+let lead_ns = lead_min*1e9
+print gap_edges lead_edges gap_ns lead_ns
+.endc
+.end

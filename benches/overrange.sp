@@ -1,0 +1,97 @@
+Vistrel overrange: +0.6 V and -0.6 V differential, each followed by a conversion at mid-scale
+.include ../spice/vistrel.spice
+.include ../spice/core.spice
+.include ../spice/drivers.spice
+.include ../spice/switches.spice
+.include ../spice/caps.spice
+.include ../spice/ota.spice
+.include ../spice/cmfb.spice
+.include ../spice/bias.spice
+.include ../spice/comparator.spice
+.include ../build/spice/nonoverlap.spice
+.param vdd=1.2
+
+* LEVELS, over the range, then the centre of code 256
+.param lv1=0.6 lv2={0.5/512} lv3=-0.6 lv4={0.5/512}
+.csparam lv1={lv1}
+.csparam lv2={lv2}
+.csparam lv3={lv3}
+.csparam lv4={lv4}
+.param vcm=0.55
+
+* FRAME, conversion k starts at t0 + 25 k cycles; conversion 0 warms the auto-zero up
+.param cycle=800n t0=2.0u conv={25*cycle}
+.param tin1={t0+conv-2*cycle} tin2={tin1+conv} tin3={tin2+conv} tin4={tin3+conv}
+.param tend={t0+5*conv}
+.csparam tend={tend}
+
+* SUPPLY AND REFERENCES, through their source impedances
+* Every source ramps from zero with the supply, so the operating point is the unpowered circuit.
+VSUPPLY vdd_source 0 pwl(0 0 1u {vdd})
+RSUPPLY vdd_source vdd 1
+CSUPPLY vdd vss 100p
+VGROUND vss 0 0
+VREFP vrefp_source 0 pwl(0 0 1u 0.425)
+RREFP vrefp_source vrefp 1k
+VREFN vrefn_source 0 pwl(0 0 1u 0.175)
+RREFN vrefn_source vrefn 1k
+IBIAS vdd ibias pwl(0 0 1u 1u)
+RBIAS vdd ibias 10meg
+CBIAS vdd ibias 1p
+
+* INPUT, one DC level a conversion, changed while the input gates are open; conversion 0 at zero
+VINP vinp_source 0 pwl(0 0 1u {vcm} {tin1} {vcm} {tin1+10n} {vcm+lv1/2} {tin2} {vcm+lv1/2} {tin2+10n} {vcm+lv2/2}
++ {tin3} {vcm+lv2/2} {tin3+10n} {vcm+lv3/2} {tin4} {vcm+lv3/2} {tin4+10n} {vcm+lv4/2})
+VINN vinn_source 0 pwl(0 0 1u {vcm} {tin1} {vcm} {tin1+10n} {vcm-lv1/2} {tin2} {vcm-lv1/2} {tin2+10n} {vcm-lv2/2}
++ {tin3} {vcm-lv2/2} {tin3+10n} {vcm-lv3/2} {tin4} {vcm-lv3/2} {tin4+10n} {vcm-lv4/2})
+RINP vinp_source vinp 1k
+RINN vinn_source vinn 1k
+
+* CLOCK AND RESET
+VCLOCK clock_source 0 pulse(0 {vdd} 0.4u 1n 1n 399n {cycle})
+RCLOCK clock_source clk 1k
+CCLOCK clk 0 10f
+VRESET reset_source 0 pwl(0 0 1.8u 0 1.801u {vdd})
+RRESET reset_source rst_n 1k
+CRESET rst_n 0 10f
+
+* SEQUENCER
+AIN [clk rst_n decision] [clk_d rst_n_d decision_d] input_bridge
+.model input_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
+ASEQ [clk_d rst_n_d decision_d] [smp_d bjn_d bot_d rst_d az_d zero_d join_d clr_d shr_d str_d crs_d
++ avc_d cma_d cmb_d pre_d strobe_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d valid_d] sequencer_model
+.model sequencer_model d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=0.2n
+AREQ [smp_d bjn_d bot_d rst_d az_d zero_d join_d clr_d shr_d str_d crs_d avc_d cma_d cmb_d pre_d strobe_d]
++ [smp_r bjn_r bot_r rst_r az_r zero_r join_r clr_r shr_r str_r crs_r avc_r cma_r cmb_r pre_r strobe_r] request_bridge
+.model request_bridge dac_bridge out_low=0 out_high={vdd} t_rise=0.15n t_fall=0.15n
+
+* CONVERTER
+XADC vinp vinn vrefp vrefn ibias smp_r bjn_r bot_r rst_r az_r zero_r join_r clr_r shr_r str_r crs_r avc_r cma_r cmb_r
++ pre_r strobe_r decision decisionb vdd vss vistrel
+CWDECISION decision vss 5f
+
+* CODE READ-OUT, bench side only
+ACODE [c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] [c8 c7 c6 c5 c4 c3 c2 c1 c0] code_bridge
+.model code_bridge dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+BCODE code 0 v=256*v(c8)+128*v(c7)+64*v(c6)+32*v(c5)+16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0)
+
+* MEASUREMENTS, each code read in cycle 24 of its conversion; expected 511, 256, 0 and 256
+.meas tran code_1 find v(code) at={t0+1*conv+24.5*cycle}
+.meas tran code_2 find v(code) at={t0+2*conv+24.5*cycle}
+.meas tran code_3 find v(code) at={t0+3*conv+24.5*cycle}
+.meas tran code_4 find v(code) at={t0+4*conv+24.5*cycle}
+
+.control
+save v(code) v(xadc.vcmi) v(decision)
+tran 2n $&tend 0 20n
+echo "level_1 = $&lv1"
+echo "level_2 = $&lv2"
+echo "level_3 = $&lv3"
+echo "level_4 = $&lv4"
+meas tran vcmi_mean avg v(xadc.vcmi) from=22u to=$&tend
+meas tran vcmi_max max v(xadc.vcmi) from=22u to=$&tend
+meas tran vcmi_min min v(xadc.vcmi) from=22u to=$&tend
+let vcmi_excursion_mv = 1000*max(vcmi_max-vcmi_mean, vcmi_mean-vcmi_min)
+print vcmi_excursion_mv
+.endc
+.end

@@ -1,0 +1,63 @@
+.param vdd=1.2
+
+* SUPPLY
+VSUPPLY vdd_source 0 {vdd}
+RSUPPLY vdd_source vdd 1
+VGROUND vss 0 0
+CDECOUPLE vdd vss 10p
+
+* CLOCK, RESET AND A DECISION PATTERN, through their source impedances
+VCLOCK clock_source 0 pulse(0 {vdd} 0.4u 1n 1n 399n 800n)
+RCLOCK clock_source clk 1k
+CCLOCK clk 0 20f
+VRESET reset_source 0 pwl(0 0 1.0u 0 1.001u {vdd})
+RRESET reset_source rst_n 1k
+CRESET rst_n 0 10f
+VDECISION decision_source 0 pulse(0 {vdd} 0.2u 1n 1n 1.6u 3.2u)
+RDECISION decision_source decision 1k
+CDECISION decision 0 10f
+
+* SEQUENCER, each request loaded by the inverter that drives its RC delay
+XSEQ clk rst_n decision smp bjn bot rst az zero join clr shr str crs avc cma cmb pre strobe
++ code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdd vss sequencer_gates
+XLSMP smp_load smp vdd vss sg13g2_inv_1
+XLBJN bjn_load bjn vdd vss sg13g2_inv_1
+XLBOT bot_load bot vdd vss sg13g2_inv_1
+XLRST rst_load rst vdd vss sg13g2_inv_1
+XLAZ az_load az vdd vss sg13g2_inv_1
+XLZERO zero_load zero vdd vss sg13g2_inv_1
+XLJOIN join_load join vdd vss sg13g2_inv_1
+XLCLR clr_load clr vdd vss sg13g2_inv_1
+XLSHR shr_load shr vdd vss sg13g2_inv_1
+XLSTR str_load str vdd vss sg13g2_inv_1
+XLCRS crs_load crs vdd vss sg13g2_inv_1
+XLAVC avc_load avc vdd vss sg13g2_inv_1
+XLCMA cma_load cma vdd vss sg13g2_inv_1
+XLCMB cmb_load cmb vdd vss sg13g2_inv_1
+XLPRE pre_load pre vdd vss sg13g2_inv_1
+XLSTROBE strobe_load strobe vdd vss sg13g2_inv_1
+CWCODE8 code8 0 5f
+CWCODE7 code7 0 5f
+CWCODE6 code6 0 5f
+CWCODE5 code5 0 5f
+CWCODE4 code4 0 5f
+CWCODE3 code3 0 5f
+CWCODE2 code2 0 5f
+CWCODE1 code1 0 5f
+CWCODE0 code0 0 5f
+CWVALID valid 0 5f
+
+.control
+save i(vsupply) v(valid)
+* A 20 ns step limit stopped the run at a clock edge (timestep too small); 5 ns does not.
+tran 1n 21.6u 0 5n
+let end_time = time[length(time) - 1]
+if end_time lt 21.5u
+  echo "error: transient stopped at $&end_time s"
+  quit 1
+end
+meas tran valid_high find v(valid) at=20u
+meas tran supply_current avg i(vsupply) from=1.2u to=21.2u
+let sequencer_uw = -1e6*supply_current*1.2
+print valid_high sequencer_uw
+.endc

@@ -1,0 +1,147 @@
+Vistrel switches: on-resistance over each switch's signal range
+.include ../spice/switches.spice
+.param vdd=1.2
+.csparam vzlo={vdd/2-0.2}
+.csparam vzhi={vdd/2+0.2}
+
+VDD vdd 0 {vdd}
+VQ q 0 0.3
+VSTEP step 0 1m
+
+* DEVICES UNDER TEST, one switch on in each copy, every other node held
+* input gate
+VSMP smp_a 0 0.2
+ESMP smp_b step smp_a 0 1
+XSMP smp_a q q q q smp_b q q q q q q q q q q q
++ vdd 0 0 0 0 vdd 0 vdd 0 vdd 0 0 0 0 0 vdd 0 switches
+
+* join of the input plates
+VJOIN join_a 0 0.4
+EJOIN join_b step join_a 0 1
+XJOIN q q q q q join_a join_b q q q q q q q q q q
++ 0 vdd 0 0 0 vdd vdd 0 0 vdd 0 0 0 0 0 vdd 0 switches
+
+* clear
+VCLR clr_a 0 0.3
+ECLR clr_b step clr_a 0 1
+XCLR q q q q q clr_a q clr_b q q q q q q q q q
++ 0 vdd 0 0 0 vdd 0 vdd vdd 0 0 0 0 0 0 vdd 0 switches
+
+* share, settling between VCMI - VREF/2 and VCMI + VREF/2 (above that the lower terminal is the source)
+VSHR shr_a 0 0.05
+ESHR shr_b step shr_a 0 1
+XSHR q q q q q shr_b q q q shr_a q q q q q q q
++ 0 vdd 0 0 0 vdd 0 vdd 0 vdd vdd 0 0 0 0 vdd 0 switches
+
+* C_IN bottom plate
+VBOT bot_a 0 0.25
+EBOT bot_b step bot_a 0 1
+XBOT q q bot_b q q q q bot_a q q q q q q q q q
++ 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 0 0 0 0 vdd 0 switches
+
+* C_DAC far plate
+VFPL fpl_a 0 0.25
+EFPL fpl_b step fpl_a 0 1
+XFPL q q fpl_b q q q q q q q q fpl_a q q q q q
++ 0 vdd 0 0 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 vdd 0 switches
+
+* OTA input reset
+VRST rst_a 0 0.25
+ERST rst_b step rst_a 0 1
+XRST q q rst_b q q q q q q q q q q rst_a q q q
++ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 vdd 0 switches
+
+* precharge to VREFP
+VPREP prep_a 0 0.375
+EPREP prep_b step prep_a 0 1
+XPREP q q q prep_b q q q q q prep_a q q q q q q q
++ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 vdd 0 switches
+
+* precharge to VREFN
+VPREN pren_a 0 0.125
+EPREN pren_b step pren_a 0 1
+XPREN q q q q pren_b q q q q q pren_a q q q q q q
++ 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 vdd 0 switches
+
+* output short
+VZERO zero_a 0 {vdd/2-0.2}
+EZERO zero_b step zero_a 0 1
+XZERO q q q q q q q q q q q q q q q zero_a zero_b
++ 0 vdd 0 0 vdd 0 0 vdd 0 vdd 0 0 0 0 0 vdd 0 switches
+
+* straight transfer
+VSTR str_a 0 0.25
+ESTR str_b step str_a 0 1
+XSTR q q q q q q q str_a q q q q q str_b q q q
++ 0 vdd 0 0 0 vdd 0 vdd 0 vdd 0 0 vdd 0 0 vdd 0 switches
+
+* crossed transfer
+VCRS crs_a 0 0.25
+ECRS crs_b step crs_a 0 1
+XCRS q q q q q q q crs_a q q q q q q crs_b q q
++ 0 vdd 0 0 0 vdd 0 vdd 0 vdd 0 0 0 vdd 0 vdd 0 switches
+
+* input plate to VCMI
+VAVC avc_a 0 0.15
+EAVC avc_b step avc_a 0 1
+XAVC q q avc_b q q avc_a q q q q q q q q q q q
++ 0 vdd 0 0 0 vdd 0 vdd 0 vdd 0 0 0 0 vdd vdd 0 switches
+
+.control
+let worst = 0
+dc vsmp 0.2 0.9 0.01
+let ron_smp_kohm = vecmax(1m/abs(i(vsmp)))/1k
+let worst = max(worst, ron_smp_kohm)
+print ron_smp_kohm
+dc vjoin 0.4 0.7 0.01
+let ron_join_kohm = vecmax(1m/abs(i(vjoin)))/1k
+let worst = max(worst, ron_join_kohm)
+print ron_join_kohm
+dc vclr 0.3 0.65 0.01
+let ron_clr_kohm = vecmax(1m/abs(i(vclr)))/1k
+let worst = max(worst, ron_clr_kohm)
+print ron_clr_kohm
+dc vshr 0.05 0.45 0.01
+let ron_shr_kohm = vecmax(1m/abs(i(vshr)))/1k
+let worst = max(worst, ron_shr_kohm)
+print ron_shr_kohm
+dc vbot 0.25 0.35 0.01
+let ron_bot_kohm = vecmax(1m/abs(i(vbot)))/1k
+let worst = max(worst, ron_bot_kohm)
+print ron_bot_kohm
+dc vfpl 0.25 0.35 0.01
+let ron_fpl_kohm = vecmax(1m/abs(i(vfpl)))/1k
+let worst = max(worst, ron_fpl_kohm)
+print ron_fpl_kohm
+dc vrst 0.25 0.35 0.01
+let ron_rst_kohm = vecmax(1m/abs(i(vrst)))/1k
+let worst = max(worst, ron_rst_kohm)
+print ron_rst_kohm
+dc vprep 0.375 0.475 0.01
+let ron_prep_kohm = vecmax(1m/abs(i(vprep)))/1k
+let worst = max(worst, ron_prep_kohm)
+print ron_prep_kohm
+dc vpren 0.125 0.225 0.01
+let ron_pren_kohm = vecmax(1m/abs(i(vpren)))/1k
+let worst = max(worst, ron_pren_kohm)
+print ron_pren_kohm
+dc vzero $&vzlo $&vzhi 0.01
+let ron_zero_kohm = vecmax(1m/abs(i(vzero)))/1k
+let worst = max(worst, ron_zero_kohm)
+print ron_zero_kohm
+dc vstr 0.25 0.35 0.01
+let ron_str_kohm = vecmax(1m/abs(i(vstr)))/1k
+let worst = max(worst, ron_str_kohm)
+print ron_str_kohm
+dc vcrs 0.25 0.35 0.01
+let ron_crs_kohm = vecmax(1m/abs(i(vcrs)))/1k
+let worst = max(worst, ron_crs_kohm)
+print ron_crs_kohm
+dc vavc 0.15 0.45 0.01
+let ron_avc_kohm = vecmax(1m/abs(i(vavc)))/1k
+let worst = max(worst, ron_avc_kohm)
+print ron_avc_kohm
+let ron_kohm = worst
+print ron_kohm
+.endc
+.end

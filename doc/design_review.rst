@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan,
+each working concrete cases through it. A second review of the plan followed, and the changes made
+while the first transistor-level converter was built were reviewed the same way. Each row below
+gives the failing case, its severity, the fix or the reason for none, and the run that covers it.
+Runs named here are the benches in ``benches/`` under ``signoff sim`` or ``signoff run``; figures
+and their levels are in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A constant error per transfer (OTA offset, pedestal of the virtual-ground switches) is
+       integrated nine times: 0.6 mV of OTA offset gives 2.5 LSB of DNL and about 11 times the
+       offset at the input.
+     - critical
+     - The plan chopped the OTA; that was replaced (see R2-1 and R2-2). The OTA is auto-zeroed
+       once per conversion through an NMOS auxiliary pair, so its residual offset is tens of uV,
+       and the pedestal is kept small and common mode.
+     - offset bench: ``hold_offset_mv``, ``transfer_error_mv`` and ``vos_mv`` on 20 mismatch
+       samples at tt and ss_cold (rows ``offset`` and ``transfer_error``). The model's SNDR run
+       with the measured per-transfer error is not built yet.
+   * - DR2
+     - After the joined-plate transfer each C_IN still held the input common mode less VCMI, so
+       the share-1 node rose to about 0.5 V, where the NMOS share switch is off at ss_cold.
+     - major
+     - The bottom plates are now joined while sampling (R3-1), so C_IN carries no common-mode
+       charge after the transfer. The CLEAR cycle is kept and shorts each C_IN before share 1.
+     - settle bench at input common modes of 0.45 and 0.65 V (row ``settling``). The convert
+       bench at the two common-mode limits has not been run.
+   * - DR3
+     - Kit delay cells are zero-delay in d_cosim, so a non-overlap made in RTL has no gap.
+     - major
+     - The sequencer is synchronous; the gap is made at transistor level by a loop-free
+       break-before-make stage (RC delays in ``spice/drivers.spice``, kit gates in
+       ``rtl/nonoverlap.sv``), with early copies for the bottom-plate switches.
+     - gap bench at every corner, held by the project's row ``switch_gap`` (at least 2 ns).
+   * - DR4
+     - Input and join switches near mid-rail are off at ss_cold with short devices.
+     - critical
+     - Transmission gates of L = 0.5u devices, which sit on the kit's reverse short-channel dip.
+     - switches bench, row ``switch_resistance`` at ss_cold; settle bench.
+   * - DR5
+     - The SC CMFB had no bias reference, so VCMO had no equilibrium inside the output window.
+     - critical
+     - Reference capacitors refreshed to VDD - vcmfb and VSS - vcmfb and joined, so they hold
+       VDD/2 - vcmfb; vcmfb is a replica of the OTA sinks in the bias block.
+     - startup bench (row ``startup``); loop bench checks VCMO before it measures.
+   * - DR6
+     - In phi2 the virtual grounds and the CMFB node have no DC path, so an AC analysis lands on a
+       false operating point.
+     - major
+     - The loop bench ties each charge-holding node through 1e15 H to its switched level, breaks
+       the loop between the OTA and its load (the core gives the OTA outputs their own ports) and
+       checks VCMI within 5 mV and VCMO within 10 mV before it measures.
+     - loop bench (rows ``phase_margin``, ``cm_phase_margin``).
+   * - DR7
+     - Noise drawn only at the sample and the comparator makes the model read about 53.5 dB.
+     - major
+     - The model must draw seeded noise at every sample, reset, precharge, share, transfer and
+       strobe.
+     - Covered only once the model exists; it is not built yet.
+   * - DR8
+     - Share-switch charge left on C_DAC is a ratio error per share.
+     - major
+     - Small share switch (0.3u/0.13u), C_DAC's far plate and C_IN's bottom plate opened first.
+     - convert bench (rows ``function_tt``, ``code_error``). The model's share-injection term is
+       covered only once the model exists.
+   * - DR9
+     - The synthesised sequencer on transistors is the longest run.
+     - minor
+     - The power bench is a command: one converter conversion, then the sequencer alone on kit
+       transistor cells over one conversion.
+     - power bench (rows ``power``, ``power_stretch``); run times in the README.
+   * - DR10
+     - Common-mode charge on C_IN would kick the VCMI divider by 20 to 80 mV.
+     - minor
+     - Confirmed at 84 mV in the first converter run; fixed by joined-plate sampling (R3-1).
+       VCMI has 4 pF of decoupling.
+     - convert and startup benches print ``vcmi_excursion_mv``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Flipping the choppers before each strobe moves the decision level by up to four OTA
+       offsets (1.2 LSB at 0.6 mV, a missing code).
+     - critical
+     - No chopping. The OTA is auto-zeroed once per conversion and the strobes see one fixed
+       configuration.
+     - offset bench (``hold_offset_mv``, ``transfer_error_mv``).
+   * - R2-2
+     - C_IN keeps the OTA offset after each phi2 and shares it into C_DAC, which chopping does
+       not cancel (3.3 LSB at 3 sigma).
+     - critical
+     - The auto-zeroed OTA leaves tens of uV on C_IN. The model must keep the voltage left on
+       C_IN after each transfer.
+     - offset bench row ``transfer_error``; the model term is not built yet.
+   * - R2-3
+     - A model that alternates the pedestal, which does not alternate in the circuit, lets SNDR
+       pass wrongly; the converter offset alone cannot size the pedestal.
+     - major
+     - The offset bench measures the held error, the error per transfer and the comparator
+       offset apart. The model must take separate OTA and pedestal terms, neither alternating.
+     - offset bench; the model is not built yet.
+
+Changes made while building
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Sampling against VCMI pushes C_IN times the input common mode less VCMI (0.5 pC a
+       conversion) into the VCMI divider: 84 mV of excursion and a 13 mV shift were simulated.
+     - major
+     - The bottom plates of C_INP and C_INN are joined while sampling (early-opening
+       transmission gate), so only differential charge is sampled.
+     - convert and startup benches (``vcmi_excursion_mv``).
+   * - R3-2
+     - Parasitics of the input, join and clear gates on C_IN's input plate left the share ratio
+       1 % low, a gain error of about 1.4 % in the first converter run.
+     - major
+     - Equal dummy devices, off, on each C_DAC top plate.
+     - convert bench; the extracted core will need the same balance in layout.
+   * - R3-3
+     - Auto-zero cannot pull the outputs back from a large previous residue in time: 0.59 mV of
+       offset after a conversion that ended at 0.37 V differential.
+     - minor
+     - The outputs are shorted in cycle 0, before the auto-zero in cycles 1 and 2.
+     - convert bench after the over-range runs recorded in ``doc/runs/overrange.txt``.
+   * - R3-4
+     - A delay chain of kit cells for a 2 ns gap at ff_hot took 1152 transistors and most of a
+       conversion's CPU time (12 minutes a conversion for the drivers alone).
+     - minor
+     - RC delays of kit rhigh and cap_cmim in the drivers, with the kit gates in
+       ``rtl/nonoverlap.sv``: 46 cells, about a sixth of the CPU time.
+     - gap bench at every corner.
+   * - R3-5
+     - The loop cannot be broken inside the core from a bench.
+     - minor
+     - The core gives the OTA outputs ports of their own, joined to ``outp`` and ``outn`` in the
+       top level.
+     - loop bench.

@@ -1,0 +1,138 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures
+come from schematic simulations of the block named.
+
+OTA, CMFB and bias
+------------------
+
+Chopped OTA
+   The plan chopped the OTA between transfers. Worked through the frame, flipping the choppers
+   before each strobe moves the decision level by up to four OTA offsets, and C_IN keeps the
+   offset after each transfer and shares it into C_DAC, where chopping does not cancel it. The
+   OTA is auto-zeroed instead, once per conversion, through an NMOS auxiliary pair whose gm is
+   about 1/6.5 of the main pair's. There are no choppers.
+
+Plain NMOS cascode
+   A folded cascode with plain NMOS cascodes was estimated at 55 to 62 dB, because the NMOS Early
+   voltage of the kit is only 1 to 2.5 V. Gain boosters were added on the NMOS cascodes.
+
+Weak booster
+   The first booster (PMOS input at L = 0.13u, mirror at L = 1u) had a gain of about 10 and left
+   A0 at 67.3 dB at tt. The booster input moved to L = 0.5u and its mirror to L = 4u.
+
+Mirror ratios off in weak inversion
+   VCMO came out 28 mV low because current per micron in weak inversion changes up to four times
+   with finger width, so ratioed devices of unequal fingers did not mirror. Every ratioed device
+   is now built of 1 um fingers.
+
+Replica without headroom
+   A replica of the sink made as a diode under a cascode had no headroom at ff_hot, where the sink
+   Vgs is about 0.16 V. A self-cascode replica, whose middle node is vbnc, replaced it.
+
+Gain at ff_hot
+   A0 was 66.5 dB at ff_hot, with the sinks at 0.11 V Vds. The top device was widened (vbnc from
+   0.12 to 0.14 V), and the sinks and replica went to L = 2u and the mirror to L = 4u: 72.5 dB.
+
+False operating point in the loop bench
+   At ff_hot the operating point of an early loop bench settled with vcmfb at -0.55 V and a
+   junction forward biased. The bench now sets node hints and checks the operating point before
+   it measures.
+
+Loop gain spoiled by the test fixture
+   The DC-closing inductors resonated with the auxiliary storage, and the input pair's gate
+   leakage and a test switch's leakage (70 pA at ff_hot) bent the low-frequency gain. The
+   inductors went to 1e15 H, A0 is read at 100 Hz and the feedback factor at the crossover.
+
+VCMI divider current
+   The divider drew 0.27 uA at ff_hot. Longer rhigh resistors bring it to 0.19 uA.
+
+Auto-zero after a large residue
+   After a conversion that ends with 0.37 V across the outputs, the weak auxiliary pair has to
+   slew the outputs back within the auto-zero cycles, and the next conversion kept 0.59 mV of
+   offset at tt. The outputs are now shorted in cycle 0, before the auto-zero.
+
+Comparator
+----------
+
+NAND latch after the StrongARM
+   Decisions of 1 mV stuck at the previous result, because the state-dependent gate capacitance
+   of the NAND inputs unbalanced the StrongARM outputs by about 6 % (15 mV at the latch input).
+   Equal isolating inverters now drive a NOR set-reset latch.
+
+Tail fingers
+   A tail of two 5 um fingers carried 7.1 uA instead of 5 uA against the 1 um bias diode, by the
+   narrow-width effect. The tail has ten 1 um fingers.
+
+Offset from the latch
+   The first cut had an offset sigma of 0.80 mV: with a preamplifier gain of about 8 the latch
+   added too much. Longer loads (gain 9.2) and cross-coupled pairs at L = 0.5u give 0.72 mV.
+
+Metastable latch after the operating point
+   The operating point leaves the set-reset latch metastable, drawing about 50 uA until the first
+   strobe. Benches ramp every source from zero with the supply and read power only after the
+   first decision.
+
+Failed measure reused
+   A ``meas`` of ``v(a,b)`` inside ``.control`` failed and kept its old value, so an early
+   comparator bench printed no errors when there were some. Differences are now taken with
+   ``let``, and correct decisions are counted.
+
+Switches and frame
+------------------
+
+VCMI kicked by the input sample
+   In the first whole-converter run (convert bench, tt) VCMI rose 84 mV at the start of each
+   conversion and sat 13 mV high on average. Sampling against VCMI pushes C_IN times the input
+   common mode less VCMI, about 0.5 pC a conversion, into a divider of 0.5 Mohm. The bottom
+   plates of C_INP and C_INN are now joined while sampling, so only differential charge is
+   sampled; the startup bench at tt then printed 18.5 mV of excursion.
+
+Share ratio 1 % low
+   The same run converted with a gain error of about 1.4 %, which a behavioural check matched to
+   a share ratio of 0.495. The input, join and clear gates hang about 20 fF more junction on each
+   C_IN input plate than the C_DAC top plate carries. Equal devices, off, now sit on each top
+   plate, and the four precharge switches have one size.
+
+Floating nodes at the operating point
+   With every switch open, the C_IN and C_DAC plates, the virtual grounds and the CMFB node have
+   no DC path, and the whole-converter operating point failed into ngspice's transient
+   fallback. Every bench source ramps from zero with the supply, so the operating point is the
+   unpowered circuit.
+
+Sequencer and drivers
+---------------------
+
+Delay chain too costly to simulate
+   A break-before-make stage of ten kit delay cells a request met the gap (2.4 ns at ff_hot) but
+   held 1152 transistors, and the drivers alone took 12 CPU minutes a conversion; the first
+   whole-converter run timed out after 30 minutes. Each request now drives an RC of kit rhigh and
+   cap_cmim (80 kohm, 100 fF) ahead of the kit gates, 46 cells in all. The gap bench printed
+   5.1 ns at tt.
+
+Keyword names
+   ``join`` is a SystemVerilog keyword and ``cell`` failed read_slang as an instance name; the
+   port is ``join_req`` and the instance ``delay``.
+
+vlnggen output
+   vlnggen names its library after a ``.v`` source only and exits with 0 when Verilator fails.
+   The build runs it in a scratch folder and renames the library, which fails when there is none.
+
+Flop state at loose tolerances
+   With ``vntol=1e-4 abstol=1e-10`` a transistor-level flop of the synthesised sequencer came up
+   in the wrong state. Decks with transistor flops keep ``gear`` and ``reltol=1e-4``.
+
+Benches
+-------
+
+Settling read from a stretched phase
+   The first settle bench compared the output at the end of phi2 with the output at the end of
+   a tenfold phase, and read 0.23 LSB at tt, most of it leakage integrated over the extra 7 us.
+   It now compares each transfer's step, and takes the final value from the long phase less its
+   linear drift over the last 4 us.
+
+Common-mode probe left at 180 degrees
+   The loop bench left the current-injection phase reset but the voltage-injection phase of one
+   side at 180 degrees, and read a common-mode crossover of 2.5 Hz. Both sides are set to 0
+   degrees before the common-mode runs.

@@ -1,0 +1,81 @@
+.subckt switches vinp vinn vcmi vrefp vrefn ap an bp bn tp tn fp fn vgp vgn outp outn
++ smp smpb bjn_e bjnb_e bot_e rst_e zero zerob join joinb clr clrb shr fpl str_e crs_e avc vdd vss
+
+* INPUT SAMPLING, mid-rail transmission gates
+* L = 0.5u sits on the kit's reverse short-channel dip: 7.4 kohm worst at ss_cold, 0.65 V, against 62 kohm at L = 0.13u
+XSMPNP vinp smp ap vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSMPPP vinp smpb ap vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSMPNN vinn smp an vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSMPPN vinn smpb an vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* C_IN BOTTOM PLATES JOINED WHILE SAMPLING
+* Only the differential charge is sampled, so no input common-mode charge is pushed into VCMI.
+* Opened early, so the sample is defined before the input gates open; the joined plates sit at the input common mode.
+XBJNN bp bjn_e bn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBJNP bp bjnb_e bn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* C_IN BOTTOM PLATES TO VCMI
+* clear and share; opened early, so each share is defined at a constant node; 7 kohm at 0.3 V, ss_cold
+XBOTP bp bot_e vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBOTN bn bot_e vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* INPUT PLATES JOINED FOR THE INPUT TRANSFER
+* in series with the input transfer, so sized like the input gates (under 8 kohm at ss_cold)
+XJOINN ap join an vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XJOINP ap joinb an vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* CLEAR, short across each C_IN
+* spans 0.3 V to the input common mode; half the join size is enough for one full cycle
+XCLRNP ap clr bp vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCLRPP ap clrb bp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCLRNN an clr bn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCLRPN an clrb bn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* SHARE, C_DAC top plate to C_IN input plate
+* minimum charge, since what it leaves on C_DAC is a ratio error; the lower node is the source, so it still conducts from 0.55 V at ss_cold
+XSHRP tp shr ap vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSHRN tn shr an vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* C_DAC FAR PLATES TO VCMI
+* opened early, before the share switch
+XFPLP fp fpl vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFPLN fn fpl vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* C_DAC PRECHARGE, +VREF across C_DACP and -VREF across C_DACN
+* L = 0.5u at 0.425 V (5 kohm at ss_cold); one size for all four, so both sides carry the same parasitics
+XPRETP tp rst_e vrefp vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREFP fp rst_e vrefn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPRETN tn rst_e vrefn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREFN fn rst_e vrefp vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* SHARE NODE DUMMIES
+* The share halves the step only if C_DAC and its top-plate parasitics equal C_IN and its input-plate
+* parasitics. The input, join and clear gates hang 5u of NMOS and 10u of PMOS at L = 0.5u on each
+* input plate, which left the share ratio 1 % low, so the same devices sit off on each top plate.
+XDMNP tp vss vcmi vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XDMPP tp vdd vcmi vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XDMNN tn vss vcmi vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XDMPN tn vdd vcmi vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* OTA INPUTS TO VCMI, auto-zero and C_OUT reset
+* small, so the pedestal left on C_OUT when it opens is mostly common mode
+XRSTP vgp rst_e vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRSTN vgn rst_e vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OUTPUT SHORT, C_OUT reset
+* near VDD/2, opened after the OTA inputs float
+XZERON outp zero outn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XZEROP outp zerob outn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* TRANSFER TO THE VIRTUAL GROUND, straight and crossed
+* equal devices on every path, so the pedestal does not depend on the bit; opened early
+XSTRP bp str_e vgp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSTRN bn str_e vgn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCRSP bp crs_e vgn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCRSN bn crs_e vgp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* C_IN INPUT PLATES TO VCMI DURING A TRANSFER
+* up to 0.425 V after share 1, so L = 0.5u
+XAVCP ap avc vcmi vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAVCN an avc vcmi vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends switches
