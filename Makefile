@@ -25,7 +25,7 @@ mc: all
 
 # TESTS AND SIGN-OFF
 test:
-	$(PYTHON) -m unittest discover -s tests -t . -v
+	$(PYTHON) -m unittest discover -s tests -v
 
 check: all test
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \

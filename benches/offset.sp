@@ -13,11 +13,10 @@ Vistrel offset: converter offset at mid-scale, held-residue error, error per tra
 .param cycle=800n t0=2.0u
 .csparam half={vdd/2}
 
-* SUPPLY AND REFERENCES, through their source impedances
+* SUPPLY, REFERENCES AND BIAS CURRENT, the last three through their source impedances
+* The supply is ideal: behind 1 ohm and 100 pF ngspice stopped at comparator strobes.
 * Every source ramps from zero with the supply, so the operating point is the unpowered circuit.
-VSUPPLY vdd_source 0 pwl(0 0 1u {vdd})
-RSUPPLY vdd_source vdd 1
-CSUPPLY vdd vss 100p
+VSUPPLY vdd 0 pwl(0 0 1u {vdd})
 VGROUND vss 0 0
 VREFP vrefp_source 0 pwl(0 0 1u 0.425)
 RREFP vrefp_source vrefp 1k
@@ -55,7 +54,7 @@ VCRS crs_r 0 0
 VCMA cma_r 0 pulse(0 {vdd} {t0-2*cycle} 0.2n 0.2n {cycle-0.2n} {2*cycle})
 VCMB cmb_r 0 pulse(0 {vdd} {t0-cycle} 0.2n 0.2n {cycle-0.2n} {2*cycle})
 VSTROBE strobe_first 0 pwl(0 0 {t0+10.5*cycle} 0 {t0+10.5*cycle+0.2n} {vdd} {t0+11*cycle} {vdd} {t0+11*cycle+0.2n} 0)
-VSTROBES strobe_r strobe_first pulse(0 {vdd} {t0+14*cycle+0.3u} 0.5n 0.5n 24.5n 50n)
+VSTROBES strobe_r strobe_first pulse(0 {vdd} {t0+14*cycle+0.3u} 0.2n 0.2n 24.6n 50n)
 
 * CONVERTER
 XADC vinp vinn vrefp vrefn ibias smp_r bjn_r bot_r rst_r az_r zero_r join_r clr_r shr_r str_r crs_r avc_r cma_r cmb_r

@@ -10,13 +10,13 @@ deck() {
     echo ".include $SIGNOFF_NETLIST"
     shift
     for file in "$@"; do
-      sed "s#ROOT/#$root/#g" "$file"
+      sed -e "s#\$ROOT/#$root/#g" -e "s#\.\./#$root/#g" "$file"
     done
     echo ".end"
   } > "$dir/$(basename "${@: -1}" .cir).sp"
 }
 
-deck "Vistrel power, converter" spice/vistrel.spice spice/core.spice spice/drivers.spice benches/power_converter.cir
+deck "Vistrel power, converter" benches/converter.inc benches/power_converter.cir
 # d_cosim draws no current, so the synthesised sequencer runs alone on kit transistor cells.
 deck "Vistrel power, sequencer" benches/power_sequencer.cir
 

@@ -1,8 +1,5 @@
-.param vdd=1.2
-
 * SUPPLY
-VSUPPLY vdd_source 0 {vdd}
-RSUPPLY vdd_source vdd 1
+VSUPPLY vdd 0 {vdd}
 VGROUND vss 0 0
 CDECOUPLE vdd vss 10p
 
@@ -48,7 +45,7 @@ CWCODE0 code0 0 5f
 CWVALID valid 0 5f
 
 .control
-save i(vsupply) v(valid)
+save i(vsupply) v(valid) v(vdd)
 * A 20 ns step limit stopped the run at a clock edge (timestep too small); 5 ns does not.
 tran 1n 21.6u 0 5n
 let end_time = time[length(time) - 1]
@@ -58,6 +55,6 @@ if end_time lt 21.5u
 end
 meas tran valid_high find v(valid) at=20u
 meas tran supply_current avg i(vsupply) from=1.2u to=21.2u
-let sequencer_uw = -1e6*supply_current*1.2
+let sequencer_uw = -1e6*supply_current*v(vdd)[length(time) - 1]
 print valid_high sequencer_uw
 .endc

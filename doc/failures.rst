@@ -126,11 +126,32 @@ Flop state at loose tolerances
 Benches
 -------
 
-Settling read from a stretched phase
-   The first settle bench compared the output at the end of phi2 with the output at the end of
-   a tenfold phase, and read 0.23 LSB at tt, most of it leakage integrated over the extra 7 us.
-   It now compares each transfer's step, and takes the final value from the long phase less its
-   linear drift over the last 4 us.
+Simulation stopped at comparator strobes
+   The offset bench strobes the comparator every 50 ns while the residue ramps. With the supply
+   behind 1 ohm and 100 pF, 8 of 40 mismatch samples (``make mc``, tt and ss_cold) stopped at a
+   strobe with "timestep too small" at the supply node; trapezoidal integration (13 of 40),
+   slower strobe edges, a sine strobe and wire estimates on the StrongARM's inner nodes did not
+   cure it. With an ideal supply the failing samples ran to the end, so the benches now use one.
+
+Offset read after the first auto-zero
+   The first offset bench measured the frame right after power-up, whose two auto-zero cycles
+   start from empty storage capacitors, and read OTA offsets of tens of uV and per-transfer errors
+   up to 0.3 mV in 20 mismatch samples at tt. The first auto-zero of the bench now lasts seven
+   cycles, which reaches the value that one auto-zero per conversion converges to.
+
+Startup read from the common-mode ripple
+   The first startup bench compared each cycle's output common mode with one final value and read
+   26.8 us at ff_hot, where the two CMFB capacitor sets leave about 12 mV between even and odd
+   cycles. Each cycle is now compared with the same cycle of the third conversion (6.8 us).
+
+Settling read against the wrong reference
+   The first settle bench took each transfer's start 1.5 ns after the clock edge, inside the kick
+   of the comparator's strobe and preamplifier turning off, and read 6.7 LSB at tt. From the held
+   value before the edge, a normal run compared with a run of tenfold transfers still read
+   0.14 LSB at tt and 0.57 LSB at ff_hot, because the longer frame also changes, by leakage, what
+   C_DAC holds before the shares. Each transfer is now compared within the long run, one cycle
+   into the phase against its final value less the leakage drift: 0.001 to 0.006 LSB over the
+   three corners.
 
 Common-mode probe left at 180 degrees
    The loop bench left the current-injection phase reset but the voltage-injection phase of one

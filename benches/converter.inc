@@ -1,0 +1,36 @@
+.include ../spice/vistrel.spice
+.include ../spice/core.spice
+.include ../spice/drivers.spice
+
+* SUPPLY, REFERENCES AND BIAS CURRENT, the last three through their source impedances
+* The supply is ideal: behind 1 ohm and 100 pF ngspice stopped at comparator strobes.
+* Every source ramps from zero with the supply, so the operating point is the unpowered circuit.
+VSUPPLY vdd 0 pwl(0 0 1u {vdd})
+VGROUND vss 0 0
+VREFP vrefp_source 0 pwl(0 0 1u 0.425)
+RREFP vrefp_source vrefp 1k
+VREFN vrefn_source 0 pwl(0 0 1u 0.175)
+RREFN vrefn_source vrefn 1k
+IBIAS vdd ibias pwl(0 0 1u 1u)
+RBIAS vdd ibias 10meg
+CBIAS vdd ibias 1p
+
+* RESET, released before the clock edge at 2.0 us that starts the first conversion
+VRESET reset_source 0 pwl(0 0 1.8u 0 1.801u {vdd})
+RRESET reset_source rst_n 1k
+CRESET rst_n 0 10f
+
+* SEQUENCER
+AIN [clk rst_n decision] [clk_d rst_n_d decision_d] input_bridge
+.model input_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
+ASEQ [clk_d rst_n_d decision_d] [smp_d bjn_d bot_d rst_d az_d zero_d join_d clr_d shr_d str_d crs_d
++ avc_d cma_d cmb_d pre_d strobe_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d valid_d] sequencer_model
+.model sequencer_model d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=0.2n
+AREQ [smp_d bjn_d bot_d rst_d az_d zero_d join_d clr_d shr_d str_d crs_d avc_d cma_d cmb_d pre_d strobe_d]
++ [smp_r bjn_r bot_r rst_r az_r zero_r join_r clr_r shr_r str_r crs_r avc_r cma_r cmb_r pre_r strobe_r] request_bridge
+.model request_bridge dac_bridge out_low=0 out_high={vdd} t_rise=0.15n t_fall=0.15n
+
+* CONVERTER
+XADC vinp vinn vrefp vrefn ibias smp_r bjn_r bot_r rst_r az_r zero_r join_r clr_r shr_r str_r crs_r avc_r cma_r cmb_r
++ pre_r strobe_r decision decisionb vdd vss vistrel
+CWDECISION decision vss 5f
