@@ -1,6 +1,5 @@
 Vistrel convert: six DC levels through the whole converter, sequencer in d_cosim
 .include converter.inc
-.param vdd=1.2
 
 * LEVELS, centres of codes 26, 120, 215, 297, 392 and 486
 .param lsb={1/512}

@@ -1,6 +1,5 @@
 Vistrel gap: non-overlap gap at the switch gates over the first 14 cycles of a conversion
 .include converter.inc
-.param vdd=1.2
 .param cycle=800n t0=2.0u
 
 * INPUT, +0.1 V gives a subtract then an add in the first two steps

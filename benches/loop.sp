@@ -6,7 +6,6 @@ Vistrel loop: OTA differential and common-mode loop gain in the phi2 configurati
 .include ../spice/caps.spice
 .include ../spice/bias.spice
 .include ../spice/comparator.spice
-.param vdd=1.2
 
 * SUPPLY, REFERENCES AND BIAS
 VSUPPLY vdd 0 {vdd}

@@ -9,7 +9,6 @@ Vistrel offset: converter offset at mid-scale, held-residue error, error per tra
 .include ../spice/bias.spice
 .include ../spice/comparator.spice
 .include ../build/spice/nonoverlap.spice
-.param vdd=1.2
 .param cycle=800n t0=2.0u
 .csparam half={vdd/2}
 

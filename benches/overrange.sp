@@ -1,6 +1,5 @@
 Vistrel overrange: +0.6 V and -0.6 V differential, each followed by a conversion at mid-scale
 .include converter.inc
-.param vdd=1.2
 
 * LEVELS, over the range, then the centre of code 256
 .param lv1=0.6 lv2={0.5/512} lv3=-0.6 lv4={0.5/512}

@@ -1,6 +1,5 @@
 Vistrel settle: integrator output at the normal end of phi2 against its final value, phi2 stretched tenfold
 .include converter.inc
-.param vdd=1.2
 
 * CONDITIONS, the common mode changed between runs by alterparam
 * A 0.45 V input makes the input transfer the largest step of the conversion.

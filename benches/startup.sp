@@ -1,6 +1,5 @@
 Vistrel startup: output common mode after a supply ramp, clock and bias running
 .include converter.inc
-.param vdd=1.2
 .param cycle=800n t0=2.0u
 
 * INPUT

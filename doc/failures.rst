@@ -157,3 +157,9 @@ Common-mode probe left at 180 degrees
    The loop bench left the current-injection phase reset but the voltage-injection phase of one
    side at 180 degrees, and read a common-mode crossover of 2.5 Hz. Both sides are set to 0
    degrees before the common-mode runs.
+
+Switches bench behind the ports
+   The switches bench still instantiated the switches block with the ports it had before the
+   joined bottom plates, so ngspice refused every copy and ``switch_resistance`` had no value.
+   The bench now lists the port order, gives each copy all 36 ports and also measures the
+   bottom-plate join. At ss_cold the share switch is the highest, 72 kohm at 0.45 V.
