@@ -30,7 +30,32 @@ Every figure below comes from the schematic (transistors, with junction areas an
 loads; no layout is drawn yet) in the run named, at tt (1.2 V, 27 C) unless a corner is given.
 The model and the extracted core do not exist yet, so no figure comes from either.
 
-RESULTS_TABLE
+| Row | Specification | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Code error after endpoint fit (`function_tt`, `code_error`) | at most 2 LSB | 0.354 LSB | 0.354 LSB | 0.534 LSB | convert |
+| Endpoint gain (shown, no row yet) | | 1.0087 | 1.0087 | 1.0261 | convert |
+| Integrator error at the end of phi2 (`settling`) | at most 0.5 LSB | 0.0025 LSB | 0.0061 LSB | 0.0010 LSB | settle |
+| OTA phase margin, phi2 configuration (`phase_margin`) | at least 60 deg | 94.7 deg | 102.0 deg | 92.3 deg | loop |
+| CMFB phase margin (`cm_phase_margin`) | at least 45 deg | 91.4 deg | 98.0 deg | 88.2 deg | loop |
+| Loop gain at 100 Hz (shown) | | 72.4 dB | 72.6 dB | 61.4 dB | loop |
+| Start-up to VCMO within 10 mV (`startup`) | at most 20 us | 6.0 us | 5.2 us | 6.8 us | startup |
+| Offset, \|mean\| + 3 sigma, 20 samples (`offset`) | at most 10 mV | 4.40 mV from 19 samples, not measured | 4.49 mV from 18 samples, not measured | | offset |
+| Error per transfer, mean +/- 3 sigma (`transfer_error`, own row) | within 0.12 mV | 0.087 mV from 19 samples, not measured | 0.105 mV from 18 samples, not measured | | offset |
+| Power at 1.2 V, 27 C, 50 kS/s (`power`, `power_stretch`) | at most 50 uW (stretch 30 uW) | 20.2 uW | | | power |
+| Largest switch on-resistance (`switch_resistance`, shown) | | 10.9 kohm | 72.4 kohm (share switch at 0.45 V) | 5.3 kohm | switches |
+| Non-overlap gap at the switch gates (`switch_gap`, own row) | at least 2 ns | 5.14 ns | 7.96 ns | 2.91 ns | gap |
+| VCMI largest excursion, converting (shown) | | 21.6 mV | 14.6 mV | 26.6 mV | convert |
+| SNDR, model agreement, logic bench and reset, stock flow | see `signoff/pending` | not built | | | |
+
+Every figure above is from the schematic. The tt column and the settle, loop, startup, gap and
+switches benches at ss_cold and ff_hot were run one bench at a time with `signoff sim` on
+2026-12-24 at commit c0c1b19; the convert figures at ss_cold and ff_hot are `make corners` at the
+same commit (`doc/runs/corners.txt`), and the offset figures are the offset bench's mismatch run
+at tt (`signoff sim` at commit c0c1b19) and `make mc` (`doc/runs/mismatch.txt`) at ss_cold. The offset rows have no
+value yet, because one sample at tt and two at ss_cold stop with "timestep too small" at a
+comparator strobe; the figures given are from the samples that ran. An over-range input of
++0.6 V and -0.6 V converts to 511 and 0, and the mid-scale conversion after each reads 256
+(overrange bench at tt, `doc/runs/overrange.txt`).
 
 ## Use
 
@@ -65,7 +90,23 @@ deck, which holds both rules, on every drawn layout; no layout is drawn yet, so 
 
 ### Benches
 
-BENCH_TABLE
+Run times are wall-clock seconds of one `signoff sim signoff/vistrel.toml BENCH --corner tt` on
+this 8-core machine, with up to eight benches running side by side, one ngspice thread each.
+
+| Bench | Deck | What it runs | Rows | Run time at tt |
+|---|---|---|---|---|
+| convert | `benches/convert.sp` | whole converter with the sequencer in d_cosim, seven conversions, six DC levels | `function_tt`, `code_error` | 720 s |
+| settle | `benches/settle.sp` | converter with tenfold transfers, input common mode 0.45 and 0.65 V | `settling` | 99 s |
+| loop | `benches/loop.sp` | AC of the core in the phi2 configuration, differential and common-mode loops | `phase_margin`, `cm_phase_margin` | 2 s |
+| startup | `benches/startup.sp` | supply ramp with the clock running, no initial conditions | `startup` | 289 s |
+| offset | `benches/offset.sp` | converter with mismatch and bench-driven requests: the held residue at zero input, one empty transfer, then the comparator's trip points on a slow residue ramp | `offset`, `transfer_error` | 454 s for 20 samples on 8 cores, about 180 s a sample |
+| power | `benches/power.sh` | one conversion of the converter, then the synthesised sequencer alone on kit transistor cells | `power`, `power_stretch` | 479 s |
+| gap | `benches/gap.sp` | converter over 14 cycles, gaps between phases at the switch gates | `switch_gap` | 60 s |
+| switches | `benches/switches.sp` | DC on-resistance of every signal switch over its range | `switch_resistance` | 5 s |
+| overrange | `benches/overrange.sp` | +0.6 V and -0.6 V differential, each followed by mid-scale | none, codes printed | 485 s |
+
+The whole of `.ci/run` (`make check` in a clean clone) took 1649 s (27 minutes) on 8 cores in the CI run of commit 5b2c8be. It has not been run on fewer
+cores. The offset bench's 40 mismatch samples take about half of its CPU time.
 
 ## Files
 
