@@ -168,3 +168,72 @@ Changes made while building
      - The core gives the OTA outputs ports of their own, joined to ``outp`` and ``outn`` in the
        top level.
      - loop bench.
+
+Review of the first converter
+-----------------------------
+
+The first transistor-level converter was run again at every corner, at crossings of process,
+supply and temperature and under mismatch. Its findings are below. The ones still open are listed
+in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FL1
+     - The switches bench did not parse, so ``switch_resistance`` had no value at ss_cold.
+     - major
+     - The bench gives each copy every port and also measures the bottom-plate join.
+     - switches bench at ss_cold: 72.4 kohm, the share switch at 0.45 V.
+   * - FL2
+     - Three of 40 mismatch samples of the offset bench stop with "timestep too small" at a
+       comparator strobe.
+     - major
+     - Open; the cause is not found yet.
+     - rows ``offset`` and ``transfer_error``, pending.
+   * - FL3
+     - Endpoint gain up to 1.026 (ff_hot), so the full scale is narrower than +/-0.5 V.
+     - major
+     - Open. The convert bench prints ``endpoint_gain``; no row bounds it yet.
+     - convert bench; pending ``full_scale``.
+   * - FL4
+     - The README had placeholders for its tables.
+     - minor
+     - Both tables are filled from named runs.
+     - README.
+   * - FL5
+     - Bench preambles repeated, times typed as numbers, switch phase names not decoded.
+     - minor
+     - Open.
+     - pending ``bench_fixtures``.
+   * - FL6
+     - At ff_hot the OTA sinks sit below vdsat and the loop gain falls to about 61 dB.
+     - major
+     - Open.
+     - loop bench; pending ``ota_headroom``.
+   * - FL7
+     - The share and input plates leak about 0.58 nA differential at ff_hot, mostly through the
+       PMOS share-node dummies.
+     - major
+     - Open.
+     - pending ``plate_leakage``.
+   * - FL8
+     - The offset bench does not measure offset from codes in the real frame.
+     - major
+     - Open.
+     - pending ``offset_from_codes``.
+   * - FL9
+     - The startup bench reads 0 us for an output that never settles.
+     - major
+     - Open.
+     - pending ``startup_judgement``.
+   * - FL10
+     - Every bench uses an ideal supply.
+     - minor
+     - Open, until the cause of FL2 is found.
+     - pending ``supply_impedance``.

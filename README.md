@@ -103,9 +103,9 @@ this 8-core machine, with up to eight benches running side by side, one ngspice 
 | power | `benches/power.sh` | one conversion of the converter, then the synthesised sequencer alone on kit transistor cells | `power`, `power_stretch` | 479 s |
 | gap | `benches/gap.sp` | converter over 14 cycles, gaps between phases at the switch gates | `switch_gap` | 60 s |
 | switches | `benches/switches.sp` | DC on-resistance of every signal switch over its range | `switch_resistance` | 5 s |
-| overrange | `benches/overrange.sp` | +0.6 V and -0.6 V differential, each followed by mid-scale | none, codes printed | 485 s |
+| overrange | `benches/overrange.sp` | +0.6 V and -0.6 V differential, each followed by mid-scale | none, codes printed; not run by `signoff run` | 485 s |
 
-The whole of `.ci/run` (`make check` in a clean clone) took 1649 s (27 minutes) on 8 cores in the CI run of commit 5b2c8be. It has not been run on fewer
+The whole of `.ci/run` (`make check` in a clean clone) took 1798 s (30 minutes) on 8 cores at commit 185261d, ending SIGNOFF OPEN. It has not been run on fewer
 cores. The offset bench's 40 mismatch samples take about half of its CPU time.
 
 ## Files
