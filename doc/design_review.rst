@@ -189,7 +189,8 @@ in ``signoff/pending`` under the key given.
      - The switches bench did not parse, so ``switch_resistance`` had no value at ss_cold.
      - major
      - The bench gives each copy every port and also measures the bottom-plate join.
-     - switches bench at ss_cold: 72.4 kohm, the share switch at 0.45 V.
+     - switches bench at ss_cold (``signoff sim`` at commit c0c1b19, schematic): 72.4 kohm, the
+       share switch at 0.45 V.
    * - FL2
      - Three of 40 mismatch samples of the offset bench stop with "timestep too small" at a
        comparator strobe.
@@ -197,7 +198,8 @@ in ``signoff/pending`` under the key given.
      - Open; the cause is not found yet.
      - rows ``offset`` and ``transfer_error``, pending.
    * - FL3
-     - Endpoint gain up to 1.026 (ff_hot), so the full scale is narrower than +/-0.5 V.
+     - Endpoint gain up to 1.026 (ff_hot; convert bench on the schematic, ``make corners`` at
+       commit c0c1b19), so the full scale is narrower than +/-0.5 V.
      - major
      - Open. The convert bench prints ``endpoint_gain``; no row bounds it yet.
      - convert bench; pending ``full_scale``.
@@ -212,7 +214,8 @@ in ``signoff/pending`` under the key given.
      - Open.
      - pending ``bench_fixtures``.
    * - FL6
-     - At ff_hot the OTA sinks sit below vdsat and the loop gain falls to about 61 dB.
+     - At ff_hot the OTA sinks sit below vdsat and the loop gain at 100 Hz falls to 61.4 dB
+       (loop bench on the schematic, ``signoff sim`` at commit c0c1b19).
      - major
      - Open.
      - loop bench; pending ``ota_headroom``.

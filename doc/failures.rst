@@ -162,4 +162,5 @@ Switches bench behind the ports
    The switches bench still instantiated the switches block with the ports it had before the
    joined bottom plates, so ngspice refused every copy and ``switch_resistance`` had no value.
    The bench now lists the port order, gives each copy all 36 ports and also measures the
-   bottom-plate join. At ss_cold the share switch is the highest, 72 kohm at 0.45 V.
+   bottom-plate join. At ss_cold the share switch is the highest, 72 kohm at 0.45 V
+   (``signoff sim`` at commit c0c1b19, schematic).
