@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim corners mc test check clean
+.PHONY: all sim corners mc crossings test check clean
 
 all:
 
@@ -21,7 +21,13 @@ corners: all
 	scripts/record_runs.sh doc/runs/corners.txt convert ss_cold ff_hot
 
 mc: all
-	scripts/record_runs.sh doc/runs/mismatch.txt offset --samples 20 tt ss_cold
+	@status=0; \
+	scripts/record_runs.sh doc/runs/mismatch.txt offset --samples 20 tt ss_cold || status=1; \
+	scripts/record_runs.sh --config mk/mismatch.toml doc/runs/mismatch.txt convert --samples 5 tt || status=1; \
+	exit $$status
+
+crossings: all
+	scripts/crossings.sh
 
 # TESTS AND SIGN-OFF
 test:

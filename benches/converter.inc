@@ -1,22 +1,13 @@
 .include ../spice/vistrel.spice
 .include ../spice/core.spice
 .include ../spice/drivers.spice
+.include ../benches/fixtures/supply.inc
 
-* SUPPLY, REFERENCES AND BIAS CURRENT, the last three through their source impedances
-* The supply is ideal: behind 1 ohm and 100 pF ngspice stopped at comparator strobes.
-* Every source ramps from zero with the supply, so the operating point is the unpowered circuit.
-VSUPPLY vdd 0 pwl(0 0 1u {vdd})
-VGROUND vss 0 0
-VREFP vrefp_source 0 pwl(0 0 1u 0.425)
-RREFP vrefp_source vrefp 1k
-VREFN vrefn_source 0 pwl(0 0 1u 0.175)
-RREFN vrefn_source vrefn 1k
-IBIAS vdd ibias pwl(0 0 1u 1u)
-RBIAS vdd ibias 10meg
-CBIAS vdd ibias 1p
+* BENCH CLOCK, 1.25 MHz; conversion k starts at t0 + 25 k cycles
+.param cycle=800n t0=2.0u conv={25*cycle}
 
-* RESET, released before the clock edge at 2.0 us that starts the first conversion
-VRESET reset_source 0 pwl(0 0 1.8u 0 1.801u {vdd})
+* RESET, released a quarter cycle before the clock edge at t0 that starts the first conversion
+VRESET reset_source 0 pwl(0 0 {t0-0.25*cycle} 0 {t0-0.25*cycle+1n} {vdd})
 RRESET reset_source rst_n 1k
 CRESET rst_n 0 10f
 

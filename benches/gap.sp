@@ -1,28 +1,25 @@
 Vistrel gap: non-overlap gap at the switch gates over the first 14 cycles of a conversion
 .include converter.inc
-.param cycle=800n t0=2.0u
+.include fixtures/clock.inc
+.param tend={t0+14*cycle-0.5*cycle}
+.csparam tend={tend}
+.csparam t0={t0}
+.csparam cycle={cycle}
 
 * INPUT, +0.1 V gives a subtract then an add in the first two steps
 VINP vinp_source 0 pwl(0 0 1u 0.6)
 VINN vinn_source 0 pwl(0 0 1u 0.5)
-RINP vinp_source vinp 1k
-RINN vinn_source vinn 1k
-
-* CLOCK
-VCLOCK clock_source 0 pulse(0 {vdd} 0.4u 1n 1n 399n {cycle})
-RCLOCK clock_source clk 1k
-CCLOCK clk 0 10f
 
 .control
 save v(vdd) v(xadc.smp) v(xadc.smpb) v(xadc.bjn_e) v(xadc.bjnb_e) v(xadc.bot_e) v(xadc.rst_e)
 + v(xadc.az) v(xadc.azb) v(xadc.zero) v(xadc.zerob) v(xadc.join) v(xadc.joinb) v(xadc.clr) v(xadc.clrb)
 + v(xadc.shr) v(xadc.fpl) v(xadc.str_e) v(xadc.crs_e) v(xadc.avc) v(xadc.cma) v(xadc.cmab) v(xadc.cmb) v(xadc.cmbb)
-tran 1n 13.3u 0 20n
+tran 1n $&tend 0 20n
 
 * KINDS: 0 on when high, 1 on when low, 2 early copy on when high, 3 early copy on when low
 set names = ( smp az zero join clr shr avc cma cmb smpb azb zerob joinb clrb cmab cmbb bjn_e bot_e rst_e fpl str_e crs_e bjnb_e )
 set kinds = ( 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 2 2 2 2 2 2 3 )
-meas tran supply find v(vdd) at=1.5u
+meas tran supply find v(vdd) at=$&t0
 let threshold = supply/2
 let gap_min = 1
 let lead_min = 1
@@ -32,8 +29,8 @@ let lead_edges = 0
 * RISING CLOCK EDGES THAT END CYCLES 0 TO 12
 let edge = 1
 while edge le 13
-  let t_before = 2.0u + edge*0.8u - 10n
-  let t_after = 2.0u + edge*0.8u + 100n
+  let t_before = t0 + edge*cycle - 10n
+  let t_after = t0 + edge*cycle + 100n
   let on_first = 1
   let off_last = 0
   let early_off_last = 0

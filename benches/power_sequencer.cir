@@ -3,14 +3,20 @@ VSUPPLY vdd 0 {vdd}
 VGROUND vss 0 0
 CDECOUPLE vdd vss 10p
 
-* CLOCK, RESET AND A DECISION PATTERN, through their source impedances
-VCLOCK clock_source 0 pulse(0 {vdd} 0.4u 1n 1n 399n 800n)
+* CLOCK, RESET AND A DECISION PATTERN, through their source impedances; one conversion from t0
+.param cycle=800n t0=1.2u conv={25*cycle}
+.csparam t0={t0}
+.csparam tend={t0+conv+0.5*cycle}
+.csparam tlate={t0+conv+0.375*cycle}
+.csparam tvalid={t0+conv-1.5*cycle}
+.csparam tstop={t0+conv}
+VCLOCK clock_source 0 pulse(0 {vdd} {t0-cycle} 1n 1n {cycle/2-1n} {cycle})
 RCLOCK clock_source clk 1k
 CCLOCK clk 0 20f
-VRESET reset_source 0 pwl(0 0 1.0u 0 1.001u {vdd})
+VRESET reset_source 0 pwl(0 0 {t0-0.25*cycle} 0 {t0-0.25*cycle+1n} {vdd})
 RRESET reset_source rst_n 1k
 CRESET rst_n 0 10f
-VDECISION decision_source 0 pulse(0 {vdd} 0.2u 1n 1n 1.6u 3.2u)
+VDECISION decision_source 0 pulse(0 {vdd} {t0-1.25*cycle} 1n 1n {2*cycle} {4*cycle})
 RDECISION decision_source decision 1k
 CDECISION decision 0 10f
 
@@ -47,14 +53,14 @@ CWVALID valid 0 5f
 .control
 save i(vsupply) v(valid) v(vdd)
 * A 20 ns step limit stopped the run at a clock edge (timestep too small); 5 ns does not.
-tran 1n 21.6u 0 5n
+tran 1n $&tend 0 5n
 let end_time = time[length(time) - 1]
-if end_time lt 21.5u
+if end_time lt tlate
   echo "error: transient stopped at $&end_time s"
   quit 1
 end
-meas tran valid_high find v(valid) at=20u
-meas tran supply_current avg i(vsupply) from=1.2u to=21.2u
+meas tran valid_high find v(valid) at=$&tvalid
+meas tran supply_current avg i(vsupply) from=$&t0 to=$&tstop
 let sequencer_uw = -1e6*supply_current*v(vdd)[length(time) - 1]
 print valid_high sequencer_uw
 .endc

@@ -6,32 +6,46 @@ Vistrel settle: integrator output at the normal end of phi2 against its final va
 .param vcm=0.55 vin=0.45 stretch=10
 
 * CLOCK, the input transfer (cycle 4) and the first two steps (cycles 7 and 9) last stretch cycles
-.param cycle=800n t0=2.0u
 .param e5={t0+5*cycle+(stretch-1)*cycle}
 .param e8={e5+3*cycle+(stretch-1)*cycle}
 .param e10={e8+2*cycle+(stretch-1)*cycle}
+.param high={cycle/2}
 VCLOCK clock_source 0 pwl(0 0
-+ {0.4u} 0 {0.4u+1n} {vdd} {0.4u+400n} {vdd} {0.4u+401n} 0
-+ {1.2u} 0 {1.2u+1n} {vdd} {1.2u+400n} {vdd} {1.2u+401n} 0
-+ {t0} 0 {t0+1n} {vdd} {t0+400n} {vdd} {t0+401n} 0
-+ {t0+0.8u} 0 {t0+0.8u+1n} {vdd} {t0+0.8u+400n} {vdd} {t0+0.8u+401n} 0
-+ {t0+1.6u} 0 {t0+1.6u+1n} {vdd} {t0+1.6u+400n} {vdd} {t0+1.6u+401n} 0
-+ {t0+2.4u} 0 {t0+2.4u+1n} {vdd} {t0+2.4u+400n} {vdd} {t0+2.4u+401n} 0
-+ {t0+3.2u} 0 {t0+3.2u+1n} {vdd} {t0+3.2u+400n} {vdd} {t0+3.2u+401n} 0
-+ {e5} 0 {e5+1n} {vdd} {e5+400n} {vdd} {e5+401n} 0
-+ {e5+0.8u} 0 {e5+0.8u+1n} {vdd} {e5+0.8u+400n} {vdd} {e5+0.8u+401n} 0
-+ {e5+1.6u} 0 {e5+1.6u+1n} {vdd} {e5+1.6u+400n} {vdd} {e5+1.6u+401n} 0
-+ {e8} 0 {e8+1n} {vdd} {e8+400n} {vdd} {e8+401n} 0
-+ {e8+0.8u} 0 {e8+0.8u+1n} {vdd} {e8+0.8u+400n} {vdd} {e8+0.8u+401n} 0
-+ {e10} 0 {e10+1n} {vdd} {e10+400n} {vdd} {e10+401n} 0)
++ {t0-2*cycle} 0 {t0-2*cycle+1n} {vdd} {t0-2*cycle+high} {vdd} {t0-2*cycle+high+1n} 0
++ {t0-cycle} 0 {t0-cycle+1n} {vdd} {t0-cycle+high} {vdd} {t0-cycle+high+1n} 0
++ {t0} 0 {t0+1n} {vdd} {t0+high} {vdd} {t0+high+1n} 0
++ {t0+cycle} 0 {t0+cycle+1n} {vdd} {t0+cycle+high} {vdd} {t0+cycle+high+1n} 0
++ {t0+2*cycle} 0 {t0+2*cycle+1n} {vdd} {t0+2*cycle+high} {vdd} {t0+2*cycle+high+1n} 0
++ {t0+3*cycle} 0 {t0+3*cycle+1n} {vdd} {t0+3*cycle+high} {vdd} {t0+3*cycle+high+1n} 0
++ {t0+4*cycle} 0 {t0+4*cycle+1n} {vdd} {t0+4*cycle+high} {vdd} {t0+4*cycle+high+1n} 0
++ {e5} 0 {e5+1n} {vdd} {e5+high} {vdd} {e5+high+1n} 0
++ {e5+cycle} 0 {e5+cycle+1n} {vdd} {e5+cycle+high} {vdd} {e5+cycle+high+1n} 0
++ {e5+2*cycle} 0 {e5+2*cycle+1n} {vdd} {e5+2*cycle+high} {vdd} {e5+2*cycle+high+1n} 0
++ {e8} 0 {e8+1n} {vdd} {e8+high} {vdd} {e8+high+1n} 0
++ {e8+cycle} 0 {e8+cycle+1n} {vdd} {e8+cycle+high} {vdd} {e8+cycle+high+1n} 0
++ {e10} 0 {e10+1n} {vdd} {e10+high} {vdd} {e10+high+1n} 0)
 RCLOCK clock_source clk 1k
 CCLOCK clk 0 10f
+RINP vinp_source vinp 1k
+RINN vinn_source vinn 1k
 
 * INPUT
 VINP vinp_source 0 pwl(0 0 1u {vcm+vin/2})
 VINN vinn_source 0 pwl(0 0 1u {vcm-vin/2})
-RINP vinp_source vinp 1k
-RINN vinn_source vinn 1k
+
+* SAMPLE TIMES, each transfer at its normal end, 4 us before its stretched end, and at that end
+.param tail=4u
+.csparam normal4={t0+5*cycle-2n}
+.csparam drift4={e5-tail-1n}
+.csparam end4={e5-1n}
+.csparam normal7={e5+3*cycle-2n}
+.csparam drift7={e8-tail-1n}
+.csparam end7={e8-1n}
+.csparam normal9={e8+2*cycle-2n}
+.csparam drift9={e10-tail-1n}
+.csparam end9={e10-1n}
+.csparam back={((stretch-1)*cycle+1n)/tail}
+.csparam tend={e10+cycle/4}
 
 .control
 * In a run whose transfers last ten cycles, the output one cycle into each transfer is compared with
@@ -43,23 +57,23 @@ set worst_set = 0
 foreach common 0.45 0.65
   alterparam vcm = $common
   reset
-  tran 2n 31.8u 0 20n
+  tran 2n $&tend 0 20n
   let residue = v(xadc.outn) - v(xadc.outp)
-  meas tran normal4 find residue at=5.998u
-  meas tran drift4 find residue at=9.199u
-  meas tran end4 find residue at=13.199u
-  meas tran normal7 find residue at=15.598u
-  meas tran drift7 find residue at=18.799u
-  meas tran end7 find residue at=22.799u
-  meas tran normal9 find residue at=24.398u
-  meas tran drift9 find residue at=27.599u
-  meas tran end9 find residue at=31.599u
-  let final4 = end4 - (end4 - drift4)*7.201/4
-  let final7 = end7 - (end7 - drift7)*7.201/4
-  let final9 = end9 - (end9 - drift9)*7.201/4
+  meas tran normal_4 find residue at=$&normal4
+  meas tran drift_4 find residue at=$&drift4
+  meas tran end_4 find residue at=$&end4
+  meas tran normal_7 find residue at=$&normal7
+  meas tran drift_7 find residue at=$&drift7
+  meas tran end_7 find residue at=$&end7
+  meas tran normal_9 find residue at=$&normal9
+  meas tran drift_9 find residue at=$&drift9
+  meas tran end_9 find residue at=$&end9
+  let final_4 = end_4 - (end_4 - drift_4)*back
+  let final_7 = end_7 - (end_7 - drift_7)*back
+  let final_9 = end_9 - (end_9 - drift_9)*back
   * referred to the input through C_IN/C_OUT = 0.5, one LSB = 1/512 V
-  let worst = max($worst_set, max(abs(normal4 - final4), max(abs(normal7 - final7), abs(normal9 - final9)))*2*512)
-  echo "input common mode $common V: $&normal4 $&normal7 $&normal9 V against $&final4 $&final7 $&final9 V"
+  let worst = max($worst_set, max(abs(normal_4 - final_4), max(abs(normal_7 - final_7), abs(normal_9 - final_9)))*2*512)
+  echo "input common mode $common V: $&normal_4 $&normal_7 $&normal_9 V against $&final_4 $&final_7 $&final_9 V"
   set worst_set = "$&worst"
 end
 let error_lsb = $worst_set

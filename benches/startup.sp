@@ -1,17 +1,10 @@
 Vistrel startup: output common mode after a supply ramp, clock and bias running
 .include converter.inc
-.param cycle=800n t0=2.0u
+.include fixtures/clock.inc
 
 * INPUT
 VINP vinp_source 0 pwl(0 0 1u 0.6)
 VINN vinn_source 0 pwl(0 0 1u 0.5)
-RINP vinp_source vinp 1k
-RINN vinn_source vinn 1k
-
-* CLOCK
-VCLOCK clock_source 0 pulse(0 {vdd} 0.4u 1n 1n 399n {cycle})
-RCLOCK clock_source clk 1k
-CCLOCK clk 0 10f
 
 .control
 save v(xadc.outp) v(xadc.outn) v(xadc.vcmi) v(vdd)

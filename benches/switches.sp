@@ -10,8 +10,8 @@ VSTEP step 0 1m
 * signals: vinp vinn vcmi vrefp vrefn ap an bp bn tp tn fp fn vgp vgn outp outn
 * gates:   smp smpb bjn_e bjnb_e bot_e rst_e zero zerob join joinb clr clrb shr fpl str_e crs_e avc
 * supply:  vdd vss
-* Each copy has one switch on. Its two terminals sit 1 mV apart at the swept level, and every
-* other signal port is held at 0.3 V.
+* Each copy has one switch on. Its two terminals sit 1 mV apart at the swept level (the clear's
+* bottom plate stays at VCMI), and every other signal port is held at 0.3 V.
 
 * input gates, vinp to ap
 VSMP smp_a 0 0.2
@@ -31,10 +31,9 @@ EJOIN join_b step join_a 0 1
 XJOIN q q q q q join_a join_b q q q q q q q q q q
 + 0 vdd 0 vdd 0 0 0 vdd vdd 0 0 vdd 0 0 0 0 0 vdd 0 switches
 
-* clear, ap to bp
-VCLR clr_a 0 0.3
-ECLR clr_b step clr_a 0 1
-XCLR q q q q q clr_a q clr_b q q q q q q q q q
+* clear, ap to bp, with bp held at VCMI as in the clearing cycle; the NMOS clear conducts from there
+VCLR clr_a 0 0.65
+XCLR q q q q q clr_a q q q q q q q q q q q
 + 0 vdd 0 vdd 0 0 0 vdd 0 vdd vdd 0 0 0 0 0 0 vdd 0 switches
 
 * share, tp to ap, between VCMI - VREF/2 and VCMI + VREF/2 and beyond
@@ -111,8 +110,8 @@ dc vjoin 0.4 0.7 0.01
 let ron_join_kohm = vecmax(1m/abs(i(vjoin)))/1k
 let worst = max(worst, ron_join_kohm)
 print ron_join_kohm
-dc vclr 0.3 0.65 0.01
-let ron_clr_kohm = vecmax(1m/abs(i(vclr)))/1k
+dc vclr 0.301 0.651 0.01
+let ron_clr_kohm = vecmax((v(clr_a) - 0.3)/abs(i(vclr)))/1k
 let worst = max(worst, ron_clr_kohm)
 print ron_clr_kohm
 dc vshr 0.05 0.45 0.01

@@ -201,8 +201,10 @@ in ``signoff/pending`` under the key given.
      - Endpoint gain up to 1.026 (ff_hot; convert bench on the schematic, ``make corners`` at
        commit c0c1b19), so the full scale is narrower than +/-0.5 V.
      - major
-     - Open. The convert bench prints ``endpoint_gain``; no row bounds it yet.
-     - convert bench; pending ``full_scale``.
+     - Leakage was cut (FL7) and the share ratio balanced with a MIM trim, which left 1.0044 at
+       tt and 1.0087 at ff_hot. VREFP and VREFN are now 0.255 V apart, which gives 0.987 at tt
+       and ff_hot (convert bench, ``signoff sim``, schematic).
+     - convert bench, the project's row ``endpoint_gain`` (at most 1) at every corner.
    * - FL4
      - The README had placeholders for its tables.
      - minor
@@ -211,8 +213,10 @@ in ``signoff/pending`` under the key given.
    * - FL5
      - Bench preambles repeated, times typed as numbers, switch phase names not decoded.
      - minor
-     - Open.
-     - pending ``bench_fixtures``.
+     - Shared includes in ``benches/fixtures/`` (supply, references and bias; clock and input;
+       code read-out; VCMI excursion), every time derived from ``t0`` and ``cycle``, and the
+       switch phases tabulated in ``doc/switch_phases.rst``.
+     - reading the benches.
    * - FL6
      - At ff_hot the OTA sinks sit below vdsat and the loop gain at 100 Hz falls to 61.4 dB
        (loop bench on the schematic, ``signoff sim`` at commit c0c1b19).
@@ -223,8 +227,11 @@ in ``signoff/pending`` under the key given.
      - The share and input plates leak about 0.58 nA differential at ff_hot, mostly through the
        PMOS share-node dummies.
      - major
-     - Open.
-     - pending ``plate_leakage``.
+     - The dummies are replaced by a 10.6 fF MIM trim on each C_DAC, and the precharge, clear and
+       VCMI gates use L = 0.13u NMOS. The held C_DAC now leaks 0.75 pA at ff_hot. The input plates
+       still take 305 pA differential from the input and join gates, which stays open.
+     - hold bench at every corner, the project's rows ``hold_leakage`` and
+       ``input_plate_leakage`` (pending).
    * - FL8
      - The offset bench does not measure offset from codes in the real frame.
      - major

@@ -164,3 +164,22 @@ Switches bench behind the ports
    The bench now lists the port order, gives each copy all 36 ports and also measures the
    bottom-plate join. At ss_cold the share switch is the highest, 72 kohm at 0.45 V
    (``signoff sim`` at commit c0c1b19, schematic).
+
+Share-node dummies leaked at 105 C
+   The off PMOS dummies that balanced the share ratio on the C_DAC top plates leaked 0.26 and
+   0.84 nA at ff_hot through their drain junctions, and the NMOS dummy and precharge gates at
+   L = 0.5u leaked by subthreshold into the plate held at 0.175 V. The dummies were replaced by a
+   10.6 fF cap_cmim trim on each C_DAC, the precharge gates went to L = 0.13u (a higher
+   threshold), and the clear and VCMI gates of the input plates became NMOS alone at L = 0.13u,
+   because their source is the VCMI node. The hold bench at ff_hot then read 0.75 pA for the
+   held C_DAC, and 305 pA differential into the input plates, which stays open: the input and
+   join gates need L = 0.5u NMOS to conduct at mid-rail at ss_cold (7.5 kohm), and the same low
+   threshold leaks about 70 pA per um at 105 C from the plate that sits at 0.175 V after share 1.
+   Halving their NMOS width for a wider PMOS would cut that by about a third at 8.8 kohm.
+
+Full scale narrowed by the plate parasitics
+   With the share ratio balanced, the endpoint gain was still 1.0044 at tt and 1.0087 at ff_hot
+   (convert bench, schematic). The top-plate parasitics attenuate C_DAC's precharged voltage when
+   the far plate moves to VCMI (0.497 V of 0.5 V in the hold bench), and the input-plate
+   parasitics keep part of each share's charge when C_IN is transferred, so every step is about
+   1 % short. VREFP and VREFN were moved 2.5 mV outward (0.255 V apart about VCMI).

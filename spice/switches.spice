@@ -25,11 +25,10 @@ XJOINN ap join an vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XJOINP ap joinb an vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CLEAR, short across each C_IN
-* spans 0.3 V to the input common mode; half the join size is enough for one full cycle
-XCLRNP ap clr bp vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCLRPP ap clrb bp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCLRNN an clr bn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCLRPN an clrb bn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NMOS alone, because the bottom plate is held at VCMI and is the source; L = 0.13u for the highest
+* threshold, since every device on an input plate leaks into it at 105 C while the plate sits low
+XCLRNP ap clr bp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCLRNN an clr bn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SHARE, C_DAC top plate to C_IN input plate
 * minimum charge, since what it leaves on C_DAC is a ratio error; the lower node is the source, so it still conducts from 0.55 V at ss_cold
@@ -42,20 +41,12 @@ XFPLP fp fpl vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XFPLN fn fpl vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * C_DAC PRECHARGE, +VREF across C_DACP and -VREF across C_DACN
-* L = 0.5u at 0.425 V (5 kohm at ss_cold); one size for all four, so both sides carry the same parasitics
-XPRETP tp rst_e vrefp vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREFP fp rst_e vrefn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPRETN tn rst_e vrefn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREFN fn rst_e vrefp vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* SHARE NODE DUMMIES
-* The share halves the step only if C_DAC and its top-plate parasitics equal C_IN and its input-plate
-* parasitics. The input, join and clear gates hang 5u of NMOS and 10u of PMOS at L = 0.5u on each
-* input plate, which left the share ratio 1 % low, so the same devices sit off on each top plate.
-XDMNP tp vss vcmi vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XDMPP tp vdd vcmi vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XDMNN tn vss vcmi vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XDMPN tn vdd vcmi vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* L = 0.13u for the highest threshold: a longer device leaks 5 times more from the held top plate at
+* 105 C, and 32 kohm at ss_cold still precharges 1 pF within a cycle; one size for all four
+XPRETP tp rst_e vrefp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREFP fp rst_e vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPRETN tn rst_e vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREFN fn rst_e vrefp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OTA INPUTS TO VCMI, auto-zero and C_OUT reset
 * small, so the pedestal left on C_OUT when it opens is mostly common mode
@@ -75,7 +66,7 @@ XCRSP bp crs_e vgn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 XCRSN bn crs_e vgp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * C_IN INPUT PLATES TO VCMI DURING A TRANSFER
-* up to 0.425 V after share 1, so L = 0.5u
-XAVCP ap avc vcmi vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XAVCN an avc vcmi vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* VCMI is the source, so L = 0.13u conducts at ss_cold and leaks least at 105 C
+XAVCP ap avc vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAVCN an avc vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends switches
