@@ -15,8 +15,8 @@ CW2 topp vss 5f $ wire estimate
 CW3 topn vss 5f $ wire estimate
 
 * NMOS CASCODES AND SINKS
-XMNCP outp casp foldp vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ low Vgs leaves the booster headroom
-XMNCN outn casn foldn vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as XMNCP
+XMNCP outp casp foldp vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ low Vgs leaves the booster pair 75 mV at ss_cold with vbnc at 0.21 V
+XMNCN outn casn foldn vss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ as XMNCP
 XMSP foldp cmfb vss vss sg13_lv_nmos w=14u l=2u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u $ 14 units of the bias replica
 XMSN foldn cmfb vss vss sg13_lv_nmos w=14u l=2u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u $ as XMSP
 CW4 foldp vss 5f $ wire estimate
