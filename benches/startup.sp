@@ -1,31 +1,42 @@
 Vistrel startup: output common mode after a supply ramp, clock and bias running
 .include converter.inc
-.param cycle=800n t0=2.0u
+.param cycle=800n t0=2.0u conv={25*cycle} tstop={t0+3*conv}
+.csparam cycle={cycle} t0={t0} conv={conv} tstop={tstop} tstep={cycle/400} tmax={cycle/40}
 
-* INPUT
-VINP vinp_source 0 pwl(0 0 1u 0.6)
-VINN vinn_source 0 pwl(0 0 1u 0.5)
+* INPUT, ramped with the supply over the first half of t0
+VINP vinp_source 0 pwl(0 0 {t0/2} 0.6)
+VINN vinn_source 0 pwl(0 0 {t0/2} 0.5)
 RINP vinp_source vinp 1k
 RINN vinn_source vinn 1k
 
-* CLOCK
-VCLOCK clock_source 0 pulse(0 {vdd} 0.4u 1n 1n 399n {cycle})
+* CLOCK, rising at t0 and every cycle after it
+VCLOCK clock_source 0 pulse(0 {vdd} {cycle/2} 1n 1n {cycle/2-1n} {cycle})
 RCLOCK clock_source clk 1k
 CCLOCK clk 0 10f
 
 .control
 save v(xadc.outp) v(xadc.outn) v(xadc.vcmi) v(vdd)
-tran 2n 62u 0 20n
+tran $&tstep $&tstop 0 $&tmax
 let vcmo = (v(xadc.outp) + v(xadc.outn))/2
+let vdd_final = v(vdd)[length(time) - 1]
 
-* OUTPUT COMMON MODE AT THE END OF EVERY CYCLE, 5 ns before the clock edge, against the same cycle
-* of the third conversion; the CMFB's two capacitor sets leave a ripple from cycle to cycle, so a
-* single final value would read that ripple as unsettled.
+* SETTLED LEVEL, the mean over the last conversion against VDD/2
+let last_start = t0 + 2*conv
+meas tran vcmo_mean avg vcmo from=$&last_start to=$&tstop
+meas tran vcmi_mean avg v(xadc.vcmi) from=$&last_start to=$&tstop
+meas tran vcmi_max max v(xadc.vcmi) from=$&last_start to=$&tstop
+meas tran vcmi_min min v(xadc.vcmi) from=$&last_start to=$&tstop
+let vcmo_error_mv = 1000*(vcmo_mean - vdd_final/2)
+let vcmi_excursion_mv = 1000*max(vcmi_max - vcmi_mean, vcmi_mean - vcmi_min)
+
+* SETTLING, each cycle of the first two conversions against the same cycle of the last
+* Each cycle is read just before the clock edge that ends it. The CMFB's two capacitor sets leave
+* a ripple from cycle to cycle, so a single final value would read that ripple as unsettled.
 let settle_us = 0
 let edge = 1
 while edge le 50
-  let t_end = 2.0u + edge*0.8u - 5n
-  let t_final = t_end + (3 - floor((edge - 1)/25))*20u - 20u
+  let t_end = t0 + edge*cycle - cycle/100
+  let t_final = t_end + (2 - floor((edge - 1)/25))*conv
   meas tran level find vcmo at=$&t_end
   meas tran final find vcmo at=$&t_final
   if abs(level - final) gt 0.01
@@ -33,12 +44,13 @@ while edge le 50
   end
   let edge = edge + 1
 end
-meas tran vcmo_mean avg vcmo from=42u to=62u
-meas tran vcmi_mean avg v(xadc.vcmi) from=42u to=62u
-meas tran vcmi_max max v(xadc.vcmi) from=42u to=62u
-meas tran vcmi_min min v(xadc.vcmi) from=42u to=62u
-let vcmo_error_mv = 1000*(vcmo_mean - v(vdd)[length(time) - 1]/2)
-let vcmi_excursion_mv = 1000*max(vcmi_max - vcmi_mean, vcmi_mean - vcmi_min)
+
+* An output held at a rail matches itself from cycle to cycle, so a last conversion away from
+* VDD/2 counts as never settled and takes the whole run as its settling time.
+if abs(vcmo_error_mv) gt 10
+  echo "startup: output common mode is not at VDD/2 in the last conversion, taken as never settled"
+  let settle_us = tstop*1e6
+end
 print settle_us vcmo_error_mv vcmi_excursion_mv
 .endc
 .end
