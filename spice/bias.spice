@@ -34,7 +34,7 @@ XRPQ pdiode vbpc vss rppd w=0.5u l=28u b=9 $ about 145 kohm, low tempco
 XMPA agenp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ four units, 1.1 uA
 XMPAC agen vbpc agenp vdd sg13_lv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ density of the OTA cascodes
 XMA agen agen agens vss sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ four units, 8x the density of XMB
-XRNG agens vss vss rppd w=0.5u l=16u b=9 $ about 85 kohm, sinks at vdsat plus 89 to 92 mV
+XRNG agens vss vss rppd w=0.5u l=16u b=9 $ about 80 kohm, sinks at vdsat plus 89 to 92 mV
 XMB vdd agen vbnc vss sg13_lv_nmos w=32u l=2u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u $ follower, 32 units
 XMREP vbnc vgn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one sink unit, the follower's load
 XCB vbnc vss cap_cmim w=12.91u l=12.91u $ 250 fF against booster kicks

@@ -98,7 +98,8 @@ this 8-core machine, with up to eight benches running side by side, one ngspice 
 | convert | `benches/convert.sp` | whole converter with the sequencer in d_cosim, seven conversions, six DC levels | `function_tt`, `code_error` | 720 s |
 | settle | `benches/settle.sp` | converter with tenfold transfers, input common mode 0.45 and 0.65 V | `settling` | 99 s |
 | loop | `benches/loop.sp` | AC of the core in the phi2 configuration, differential and common-mode loops | `phase_margin`, `cm_phase_margin` | 2 s |
-| startup | `benches/startup.sp` | supply ramp with the clock running, no initial conditions | `startup` | 289 s |
+| headroom | `benches/headroom.sp` | OTA and bias alone at the phi2 operating point: vds - vdsat of every device and the open-loop gain at 1 kHz | `device_margin` | 2 s |
+| startup | `benches/startup.sp` | supply ramp with the clock running, no initial conditions | `startup`, `startup_level` | 289 s |
 | offset | `benches/offset.sp` | converter with mismatch and bench-driven requests: the held residue at zero input, one empty transfer, then the comparator's trip points on a slow residue ramp | `offset`, `transfer_error` | 454 s for 20 samples on 8 cores, about 180 s a sample |
 | power | `benches/power.sh` | one conversion of the converter, then the synthesised sequencer alone on kit transistor cells | `power`, `power_stretch` | 479 s |
 | gap | `benches/gap.sp` | converter over 14 cycles, gaps between phases at the switch gates | `switch_gap` | 60 s |
