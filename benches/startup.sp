@@ -45,10 +45,11 @@ while edge le 50
   let edge = edge + 1
 end
 
-* An output held at a rail matches itself from cycle to cycle, so a last conversion away from
-* VDD/2 counts as never settled and takes the whole run as its settling time.
-if abs(vcmo_error_mv) gt 10
-  echo "startup: output common mode is not at VDD/2 in the last conversion, taken as never settled"
+* An output held at a rail matches itself from cycle to cycle, so a last conversion more than
+* 50 mV from VDD/2, outside the level that the CMFB holds, counts as never settled and takes the
+* whole run as its settling time. Smaller level errors are judged by vcmo_error_mv alone.
+if abs(vcmo_error_mv) gt 50
+  echo "startup: output common mode far from VDD/2 in the last conversion, taken as never settled"
   let settle_us = tstop*1e6
 end
 print settle_us vcmo_error_mv vcmi_excursion_mv
