@@ -39,19 +39,4 @@ XCOUTN5 vgn outp cap_cmim w=12.91u l=12.91u
 XCOUTN6 vgn outp cap_cmim w=12.91u l=12.91u
 XCOUTN7 vgn outp cap_cmim w=12.91u l=12.91u
 XCOUTN8 vgn outp cap_cmim w=12.91u l=12.91u
-
-* PLATE AND WIRE PARASITICS
-* the kit's cap_cmim leaves plate parasitics to extraction, so about 3 fF a unit is placed on each bottom plate
-CWAP ap vss 8f
-CWAN an vss 8f
-CWTP tp vss 8f
-CWTN tn vss 8f
-CWBP bp vss 15f
-CWBN bn vss 15f
-CWFP fp vss 15f
-CWFN fn vss 15f
-CWOP outp vss 30f
-CWON outn vss 30f
-CWGP vgp vss 10f
-CWGN vgn vss 10f
 .ends caps

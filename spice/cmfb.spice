@@ -3,7 +3,6 @@
 * SENSE CAPACITORS
 XCSP cmfb outp cap_cmim w=8.165u l=8.165u $ 100 fF, level shift between the outputs and the sink gates
 XCSN cmfb outn cap_cmim w=8.165u l=8.165u $ as XCSP
-CW1 cmfb vss 10f $ wire estimate
 
 * SET A, REFRESHED IN CMA AND CONNECTED IN CMB
 * One capacitor of each pair is refreshed to vdd - vcmfb and the other to vss - vcmfb, so the

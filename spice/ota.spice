@@ -4,23 +4,18 @@
 XMI1 foldn inp tail tail sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 2.2 uA in weak inversion, gm/Id near 22
 XMI2 foldp inn tail tail sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as XMI1, body on the tail
 XMT tail vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u $ 16 units of 0.27 uA
-CW1 tail vss 5f $ wire estimate
 
 * PMOS LOADS
 XMTP topp vbp vdd vdd sg13_lv_pmos w=7u l=2u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u $ 7 units, cascode plus half the aux tail
 XMTN topn vbp vdd vdd sg13_lv_pmos w=7u l=2u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u $ as XMTP
 XMPCP outp vbpc topp vdd sg13_lv_pmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u $ same density as the bias cascode
 XMPCN outn vbpc topn vdd sg13_lv_pmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u $ as XMPCP
-CW2 topp vss 5f $ wire estimate
-CW3 topn vss 5f $ wire estimate
 
 * NMOS CASCODES AND SINKS
 XMNCP outp casp foldp vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ low Vgs leaves the booster headroom
 XMNCN outn casn foldn vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as XMNCP
 XMSP foldp cmfb vss vss sg13_lv_nmos w=14u l=2u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u $ 14 units of the bias replica
 XMSN foldn cmfb vss vss sg13_lv_nmos w=14u l=2u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u $ as XMSP
-CW4 foldp vss 5f $ wire estimate
-CW5 foldn vss 5f $ wire estimate
 
 * CASCODE BOOSTERS
 * The NMOS V_A of this kit is near 1.5 V, so a plain cascode gives about 60 dB.
@@ -52,7 +47,5 @@ XCAP1 auxp vss cap_cmim w=12.91u l=12.91u $ 500 fF a side holds the az value ove
 XCAP2 auxp vss cap_cmim w=12.91u l=12.91u
 XCAN1 auxn vss cap_cmim w=12.91u l=12.91u
 XCAN2 auxn vss cap_cmim w=12.91u l=12.91u
-CW6 auxp vss 5f $ wire estimate
-CW7 auxn vss 5f $ wire estimate
 
 .ends ota
