@@ -1,3 +1,4 @@
+import itertools
 import os
 import sys
 
@@ -171,6 +172,14 @@ CAPS = {
 # Side of a small trim capacitor between tp and fp (tn and fn), once caps.spice has one.
 TRIM_SIDE = 3.0
 
+# The auto-zero switches take their storage side down and their output side up. Coupling
+# from an OTA output onto its floating auxiliary gate is local feedback that lowers the gain
+# (1.2 fF of wiring cost 10 dB at tt), so these stubs never run side by side.
+DOWNWARD = {'XMZNP': 'auxp', 'XMZPP': 'auxp', 'XMZNN': 'auxn', 'XMZPN': 'auxn'}
+
+# nets that hold charge while floating
+QUIET = {'auxp', 'auxn', 'cmfb', 'vgp', 'vgn', 'ap', 'an', 'tp', 'tn'}
+
 PORTS = ('vinp vinn vrefp vrefn vcmi otap otan outp outn vbp vbpc vbnc vbn vcmfb '
          'smp smpb bjn_e bjnb_e bot_e rst_e az azb zero zerob join joinb clr clrb shr fpl str_e crs_e avc '
          'cma cmab cmb cmbb vdd vss').split()
@@ -314,9 +323,15 @@ def mos_element(drawing, name):
     stripes = sorted({(b[0] + b[2]) / 2 for b in metal})
     finger = w / ng
     for k, x in enumerate(stripes):
-        y = finger - 0.145 if finger >= 0.29 else finger / 2
-        element.pins.append((source if k % 2 == 0 else drain, x, y, 'up', 'Metal2'))
-        element.vias.append(('v1', x, y))
+        net = source if k % 2 == 0 else drain
+        if net == DOWNWARD.get(name):
+            y = 0.145
+            element.pins.append((net, x, y, 'down', 'Metal2'))
+            element.vias.append(('v1', x, y))
+        else:
+            y = finger - 0.145 if finger >= 0.29 else finger / 2
+            element.pins.append((net, x, y, 'up', 'Metal2'))
+            element.vias.append(('v1', x, y))
     poly = shapes_of(cell, drawing.layout, 'GatPoly')
     left, right = min(b[0] for b in poly), max(b[2] for b in poly)
     centre = round((left + right) / 2 / 0.005) * 0.005
@@ -620,7 +635,20 @@ def main(path):
             else:
                 order.append([net])
             done.update(order[-1])
-        return order
+        # the two halves of a pair that spans the row take the outer tracks, apart
+        ends = [g for g in order if len(g) == 1 and g[0] in NET_PAIRS[1::2] and NET_MIRROR[g[0]] in part]
+        starts = [[NET_MIRROR[g[0]]] for g in ends]
+        middle = [g for g in order if g not in ends and g not in starts]
+        shielded = []
+        for g in starts + middle + ends[::-1]:
+            if QUIET & set(g):
+                if not shielded or shielded[-1][0] != 'shield':
+                    shielded.append(['shield'])
+                shielded += [g, ['shield']]
+            else:
+                shielded.append(g)
+        return [[f'shield{next(count)}'] if g == ['shield'] else g for g in shielded]
+    count = itertools.count()
 
     # vertical positions
     trunk_y = {}
@@ -687,28 +715,48 @@ def main(path):
         for ty in ys:
             drawing.via('Via3', x, ty, None, None)
 
-    # spines at both edges, mirrored
+    # spines at the edges, on the side that holds most of a net's pins; the nets that
+    # hold charge get vss spines on both sides, since a long neighbour couples several fF
+    def spine_side(net):
+        mean = sum(all_x[net]) / len(all_x[net])
+        return 'L' if mean < axis - 2.0 else 'R' if mean > axis + 2.0 else 'B'
     left_edge = min(array_box[0], min(min(xs) for xs in all_x.values())) - 3.0
     right_edge = 2 * axis - left_edge
-    index = {n: i for i, n in enumerate(sorted(n for n in needs_spine if side[n] != 'R'))}
-    for n in sorted(n for n in needs_spine if side[n] == 'R'):
+    slots = []
+    for n in sorted(n for n in needs_spine if spine_side(n) != 'R' and n not in QUIET):
+        slots.append(n)
+    for n in sorted(n for n in needs_spine if spine_side(n) != 'R' and n in QUIET):
+        slots += ['vss', n]
+    slots.append('vss')
+    index = {}
+    for i, n in enumerate(slots):
+        index.setdefault(n, []).append(i)
+    twins = {}
+    for n in sorted(n for n in needs_spine if spine_side(n) == 'R'):
         twin = NET_MIRROR.get(n)
-        index[n] = index[twin] if twin in index else len(index)
+        twins[n] = index[twin] if twin in index else [len(slots) + len(twins)]
     spine_x = {}
-    for n in needs_spine:
-        spine_x[n] = []
-        if side[n] != 'R':
-            spine_x[n].append(left_edge - index[n] * SPINE_PITCH)
-        if side[n] != 'L':
-            spine_x[n].append(right_edge + index[n] * SPINE_PITCH)
-        ys = [ty for (key, net), ty in trunk_y.items() if net == n]
-        for sx in spine_x[n]:
+    for n in needs_spine | {'vss'}:
+        xs = []
+        if n in index and spine_side(n) != 'R' or n == 'vss':
+            xs += [left_edge - i * SPINE_PITCH for i in index[n]]
+        if n in twins:
+            xs += [right_edge + i * SPINE_PITCH for i in twins[n]]
+        elif n in index and spine_side(n) != 'L':
+            xs += [right_edge + i * SPINE_PITCH for i in index[n]]
+        spine_x[n] = xs
+        ys = [ty for (key, net), ty in trunk_y.items() if net == n or n == 'vss' and net.startswith('shield')]
+        for sx in xs:
             drawing.box('Metal4', sx - SPINE / 2, min(ys) - 0.3, sx + SPINE / 2, max(ys) + 0.3)
 
     # trunks and port labels
     labelled = set()
     for (key, net), ty in sorted(trunk_y.items(), key=lambda item: item[1]):
-        span = parts[key][net] + spine_x.get(net, [])
+        if net.startswith('shield'):
+            net = 'vss'
+            span = list(spine_x['vss'])
+        else:
+            span = parts[key][net] + spine_x.get(net, [])
         x0, x1 = min(span) - 0.3, max(span) + 0.3
         drawing.box('Metal3', x0, ty - TRUNK / 2, x1, ty + TRUNK / 2)
         for sx in spine_x.get(net, []):
