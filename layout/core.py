@@ -207,13 +207,13 @@ ROWS = [
      ['XSHRP', 'XPRETP', 'XAVCP', 'XCLRNP', 'XSMPNP', 'XBOTP', 'XSTRP', 'XCRSP', 'XRSTP', 'XFPLP',
       'XPREFP', 'XDMNP']),
     ('p', 'vdd', ['XJOINP', 'XBJNP', 'XZEROP'], ['XCLRPP', 'XSMPPP', 'XDMPP']),
-    ('n', None, [], ['XMA2', 'XMA3', 'XMA7', 'XMA9', 'XMA15', 'XMB2', 'XMB3', 'XMB7', 'XMB9', 'XMB15']),
-    ('n', None, ['XMAT'], ['XMAP', 'XMZNP', 'XMNCP', 'XMBLP1', 'XMBLP2']),
+    ('n', None, ['XMAT'], ['XMAP', 'XMZNP', 'XMNCP', 'XMBLP1', 'XMBLP2', 'XMA2', 'XMA3', 'XMA7', 'XMA9',
+                           'XMA15', 'XMB2', 'XMB3', 'XMB7', 'XMB9', 'XMB15']),
     ('n', None, [], ['XMSP']),
     ('p', 'tail', [], ['XMI1']),
     ('p', 'vdd', [], ['XMPCP', 'XMB1P', 'XMB2P', 'XMZPP', 'XMA1', 'XMA8', 'XMA10', 'XMB1', 'XMB8', 'XMB10']),
     ('p', 'vdd', ['XMT'], ['XMTP', 'XMBTP']),
-    ('c', None, [], ['XCTRIMP', 'XCSP', 'XCAP1', 'XCAP2', 'XCHAP', 'XCLAP', 'XCHBP', 'XCLBP']),
+    ('c', None, [], ['XCTRIMP', 'XCAP1', 'XCAP2', 'XCSP', 'XCHAP', 'XCLAP', 'XCHBP', 'XCLBP']),
 ]
 
 # CAPACITOR ARRAY
@@ -229,7 +229,7 @@ PITCH = 0.8        # track pitch in a channel
 TRUNK = 0.32       # channel track width on Metal3
 STUB = 0.22        # Metal2 stub width
 SPINE = 0.4        # Metal4 spine width
-SPINE_PITCH = 0.9
+SPINE_PITCH = 1.2
 PLATE = UNIT + 1.2  # Metal5 plate of a unit
 UNIT_GAP = 1.4     # between plates in the array
 EXIT_GAP = 4.6     # between the active units and the dummy ring, where the columns leave
