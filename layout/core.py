@@ -203,15 +203,15 @@ NET_MIRROR.update(zip(NET_PAIRS[1::2], NET_PAIRS[0::2]))
 # ROWS, bottom to top above the capacitor array
 # (kind, well net, centre devices, left-half devices from the centre outward)
 ROWS = [
-    ('n', None, ['XJOINN', 'XBJNN', 'XZERON'],
+    ('n', None, ['XJOINN', 'XBJNN'],
      ['XSHRP', 'XPRETP', 'XAVCP', 'XCLRNP', 'XSMPNP', 'XBOTP', 'XSTRP', 'XCRSP', 'XRSTP', 'XFPLP',
       'XPREFP', 'XDMNP']),
-    ('p', 'vdd', ['XJOINP', 'XBJNP', 'XZEROP'], ['XCLRPP', 'XSMPPP', 'XDMPP']),
+    ('p', 'vdd', ['XJOINP', 'XBJNP'], ['XCLRPP', 'XSMPPP', 'XDMPP']),
     ('n', None, ['XMAT'], ['XMAP', 'XMZNP', 'XMNCP', 'XMBLP1', 'XMBLP2', 'XMA2', 'XMA3', 'XMA7', 'XMA9',
                            'XMA15', 'XMB2', 'XMB3', 'XMB7', 'XMB9', 'XMB15']),
-    ('n', None, [], ['XMSP']),
+    ('n', None, ['XZERON'], ['XMSP']),
     ('p', 'tail', [], ['XMI1']),
-    ('p', 'vdd', [], ['XMPCP', 'XMB1P', 'XMB2P', 'XMZPP', 'XMA1', 'XMA8', 'XMA10', 'XMB1', 'XMB8', 'XMB10']),
+    ('p', 'vdd', ['XZEROP'], ['XMPCP', 'XMB1P', 'XMB2P', 'XMZPP', 'XMA1', 'XMA8', 'XMA10', 'XMB1', 'XMB8', 'XMB10']),
     ('p', 'vdd', ['XMT'], ['XMTP', 'XMBTP']),
     ('c', None, [], ['XCTRIMP', 'XCAP1', 'XCAP2', 'XCSP', 'XCHAP', 'XCLAP', 'XCHBP', 'XCLBP']),
 ]
@@ -428,17 +428,20 @@ def build_row(drawing, kind, well, centre, left, axis):
     placed = []
     tie_net = 'vss' if kind == 'n' else well
 
-    # centre group, or one tie on the axis
+    # centre group: the first device straddles the axis, the others follow to its left;
+    # without one, a tie sits on the axis
     items = [element_for(drawing, n, kind) for n in centre]
     if not items and tie_net:
         items = [tie_element(drawing, kind, tie_net)]
-    width = sum(e.x1 - e.x0 for e in items) + GAP * max(len(items) - 1, 0)
-    cursor = axis - width / 2
-    # centre devices are mirrored, so that their left stripe carries the left-half net
-    for e in items:
-        placed.append(Placed(e, db.DTrans(db.DTrans.M90, db.DVector(cursor + e.x1, 0))))
-        cursor += e.x1 - e.x0 + GAP
-    edge = axis - width / 2 if items else axis + GAP / 2
+    edge = axis + GAP / 2
+    for i, e in enumerate(items):
+        if i == 0:
+            right = axis + (e.x1 - e.x0) / 2
+        else:
+            right = edge - GAP
+        # mirrored, so that the left stripe carries the left-half net
+        placed.append(Placed(e, db.DTrans(db.DTrans.M90, db.DVector(right + e.x0, 0))))
+        edge = right - (e.x1 - e.x0)
 
     # left half outward, mirrored into the right half
     sequence = []
