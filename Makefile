@@ -10,6 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all:
 
 include mk/logic.mk
+include mk/layout.mk
 
 all: $(LOGIC_OUTPUTS)
 

@@ -549,10 +549,12 @@ def build_array(drawing, axis):
         x = column_x(c + 1)
         y0 = rows_y[r0]
         y1 = rows_y[r0 + ARRAY_ROWS - 1] + PLATE
+        # a column is one strip of top metal and one of Metal5, wired as its first unit
         for r in range(ARRAY_ROWS):
             if names:
                 name = names.pop(0)
-                top_net, bottom_net = CAPS[name][0], CAPS[name][1]
+                if top_net is None:
+                    top_net, bottom_net = CAPS[name][0], CAPS[name][1]
                 unit(x, rows_y[r0 + r])
         if top_net is None:
             return
@@ -575,6 +577,9 @@ def build_array(drawing, axis):
         column(c, group, 1 + ARRAY_ROWS, True, c >= columns // 2)
     for c, group in enumerate(OUT_COLUMNS):
         column(c, group, 1, False, c >= columns // 2)
+    left = [name for names in units.values() for name in names]
+    if left:
+        raise SystemExit(f'no place in the array for {" ".join(left)}')
     return pins, (x_start, 0.0, x_start + width, height)
 
 

@@ -7,10 +7,11 @@ LAYER_PROPERTIES = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
                                 'ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp')
 
 
-def main(gds, png, width=900):
+def main(gds, png, width=640):
     view = lay.LayoutView()
     view.set_config('background-color', '#ffffff')
     view.set_config('grid-visible', 'false')
+    view.set_config('text-visible', 'false')
     view.load_layout(gds, True)
     if os.path.exists(LAYER_PROPERTIES):
         view.load_layer_props(LAYER_PROPERTIES)
