@@ -11,3 +11,9 @@ build/layout/core.gds: layout/core.py
 
 doc/layout.png: build/layout/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# PROJECT'S OWN KIT-RULE MEASUREMENT
+.PHONY: kit-rules
+
+kit-rules: build/layout/core.gds
+	$(PYTHON_EXE) layout/kit_rules.py build/layout/core.gds
