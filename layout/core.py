@@ -118,6 +118,9 @@ MOS = {
 # CAPACITORS, as in spice/caps.spice, ota.spice and cmfb.spice
 # name: (top plate, bottom plate, w, l); 12.91 um units go to the array by name
 UNIT = 12.91
+# Side of a trim capacitor between tp and fp (tn and fn). A CAPS entry on those nets that is
+# not a unit is a trim: it is drawn in a row of its own above the switches, over a C_DAC column.
+TRIM_SIDE = 3.0
 CAPS = {
     'XCINP1': ('ap', 'bp', UNIT, UNIT),
     'XCINP2': ('ap', 'bp', UNIT, UNIT),
@@ -169,9 +172,6 @@ CAPS = {
     'XCLBN': ('bottombn', 'lowbn', 5.77, 5.77),
 }
 
-# Side of a small trim capacitor between tp and fp (tn and fn), once caps.spice has one.
-TRIM_SIDE = 3.0
-
 # The auto-zero switches take their storage side down and their output side up. Coupling
 # from an OTA output onto its floating auxiliary gate is local feedback that lowers the gain
 # (1.2 fF of wiring cost 10 dB at tt), so these stubs never run side by side.
@@ -192,7 +192,7 @@ XMA1 XMA4  XMA2 XMA5  XMA3 XMA6  XMA7 XMA11  XMA8 XMA12  XMA9 XMA13  XMA10 XMA14
 XMB1 XMB4  XMB2 XMB5  XMB3 XMB6  XMB7 XMB11  XMB8 XMB12  XMB9 XMB13  XMB10 XMB14  XMB15 XMB16
 XSMPNP XSMPNN  XSMPPP XSMPPN  XBOTP XBOTN  XCLRNP XCLRNN  XCLRPP XCLRPN  XSHRP XSHRN
 XFPLP XFPLN  XPRETP XPRETN  XPREFP XPREFN  XDMNP XDMNN  XDMPP XDMPN  XRSTP XRSTN
-XSTRP XSTRN  XCRSP XCRSN  XAVCP XAVCN  XCTRIMP XCTRIMN'''.split()
+XSTRP XSTRN  XCRSP XCRSN  XAVCP XAVCN'''.split()
 MIRROR = dict(zip(PAIRS[0::2], PAIRS[1::2]))
 NET_PAIRS = '''ap an  bp bn  tp tn  fp fn  vgp vgn  vinp vinn  otap otan  outp outn  foldp foldn  topp topn
 casp casn  btailp btailn  bdiodep bdioden  auxp auxn  highap highan  lowap lowan  bottomap bottoman
@@ -213,7 +213,7 @@ ROWS = [
     ('p', 'tail', [], ['XMI1']),
     ('p', 'vdd', ['XZEROP'], ['XMPCP', 'XMB1P', 'XMB2P', 'XMZPP', 'XMA1', 'XMA8', 'XMA10', 'XMB1', 'XMB8', 'XMB10']),
     ('p', 'vdd', ['XMT'], ['XMTP', 'XMBTP']),
-    ('c', None, [], ['XCTRIMP', 'XCAP1', 'XCAP2', 'XCSP', 'XCHAP', 'XCLAP', 'XCHBP', 'XCLBP']),
+    ('c', None, [], ['XCAP1', 'XCAP2', 'XCSP', 'XCHAP', 'XCLAP', 'XCHBP', 'XCLBP']),
 ]
 
 # CAPACITOR ARRAY
@@ -478,6 +478,23 @@ def build_row(drawing, kind, well, centre, left, axis):
     return placed
 
 
+def trim_row(drawing, centres):
+    """Trim capacitors, each between two column exits of the first C_DAC column of its side."""
+    placed = []
+    for name, (top, bottom, w, l) in CAPS.items():
+        group = {('tp', 'fp'): 'CDACP', ('tn', 'fn'): 'CDACN'}.get((top, bottom))
+        if group is None or (w, l) == (UNIT, UNIT):
+            continue
+        e = cap_element(drawing, name)
+        x = centres[group][0] if group == 'CDACP' else centres[group][-1]
+        middle = (e.x0 + e.x1) / 2
+        if group == 'CDACP':
+            placed.append(Placed(e, db.DTrans(db.DVector(x - middle, 0))))
+        else:
+            placed.append(Placed(e, db.DTrans(db.DTrans.M90, db.DVector(x + middle, 0))))
+    return placed
+
+
 def build_array(drawing, axis):
     """Unit array with its dummy ring; returns (placed pins, extent) with y = 0 at the ring's bottom."""
     pitch = PLATE + UNIT_GAP
@@ -580,7 +597,10 @@ def build_array(drawing, axis):
     left = [name for names in units.values() for name in names]
     if left:
         raise SystemExit(f'no place in the array for {" ".join(left)}')
-    return pins, (x_start, 0.0, x_start + width, height)
+    centres = {}
+    for c, group in enumerate(SHARE_COLUMNS):
+        centres.setdefault(group, []).append(column_x(c + 1) + PLATE / 2)
+    return pins, (x_start, 0.0, x_start + width, height), centres
 
 
 def net_side(xs, axis):
@@ -596,12 +616,17 @@ def main(path):
     axis = 0.0
 
     # capacitor array at the bottom
-    array_pins, array_box = build_array(drawing, axis)
+    array_pins, array_box, centres = build_array(drawing, axis)
 
-    # rows above it
+    # rows above it; the array columns run up through the switch rows and the trim row
     rows = []
     for kind, well, centre, left in ROWS:
         rows.append((kind, well, build_row(drawing, kind, well, centre, left, axis)))
+    through = 2
+    trims = trim_row(drawing, centres)
+    if trims:
+        rows.insert(2, ('c', None, trims))
+        through = 3
 
     # channel parts: (k, 'lower') takes the pins leaving row k - 1 upward, (k, 'upper') those
     # leaving row k downward; k = 0 lies between the array and the first row, 'bottom' below the array
@@ -613,7 +638,7 @@ def main(path):
                 parts.setdefault(key, {}).setdefault(net, []).append(x)
 
     # columns leaving the array upward run through the switch rows to their trunks there
-    reach = [(1, 'lower'), (2, 'lower')]
+    reach = [(k + 1, 'lower') for k in range(through)]
     passes = []
     for net, x, y, direction, layer in array_pins:
         if direction == 'down':
