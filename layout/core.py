@@ -177,6 +177,11 @@ CAPS = {
 # (1.2 fF of wiring cost 10 dB at tt), so these stubs never run side by side.
 DOWNWARD = {'XMZNP': 'auxp', 'XMZPP': 'auxp', 'XMZNN': 'auxn', 'XMZPN': 'auxn'}
 
+# Tracks below the array and where its outer spines arrive in channel 0. Each virtual ground
+# runs beside the output that its C_OUT already ties it to.
+BOTTOM_TRACKS = [['vgp', 'vgn'], ['outn', 'outp']]
+ARRAY_TRACKS = [['vgp'], ['outn'], ['outp'], ['vgn']]
+
 # nets that hold charge while floating
 QUIET = {'auxp', 'auxn', 'cmfb', 'vgp', 'vgn', 'ap', 'an', 'tp', 'tn'}
 
@@ -210,10 +215,11 @@ ROWS = [
     ('n', None, ['XMAT'], ['XMAP', 'XMZNP', 'XMNCP', 'XMBLP1', 'XMBLP2', 'XMA2', 'XMA3', 'XMA7', 'XMA9',
                            'XMA15', 'XMB2', 'XMB3', 'XMB7', 'XMB9', 'XMB15']),
     ('n', None, ['XZERON'], ['XMSP']),
+    ('c', None, [], ['XCAP1', 'XCAP2']),
     ('p', 'tail', [], ['XMI1']),
     ('p', 'vdd', ['XZEROP'], ['XMPCP', 'XMB1P', 'XMB2P', 'XMZPP', 'XMA1', 'XMA8', 'XMA10', 'XMB1', 'XMB8', 'XMB10']),
     ('p', 'vdd', ['XMT'], ['XMTP', 'XMBTP']),
-    ('c', None, [], ['XCAP1', 'XCAP2', 'XCSP', 'XCHAP', 'XCLAP', 'XCHBP', 'XCLBP']),
+    ('c', None, [], ['XCSP', 'XCHAP', 'XCLAP', 'XCHBP', 'XCLBP']),
 ]
 
 # CAPACITOR ARRAY
@@ -649,6 +655,23 @@ def main(path):
             parts.setdefault(c, {}).setdefault(net, []).append(x)
         passes.append((net, x, y, hits))
 
+    # outer spines, beside the array, carry the C_OUT nets from below it up to channel 0
+    bottom = parts.get('bottom', {})
+    unplanned = set(bottom) - {n for group in BOTTOM_TRACKS for n in group}
+    if unplanned:
+        raise SystemExit(f'no track below the array for {" ".join(sorted(unplanned))}')
+    outer = {}
+    left_nets = sorted(n for n in bottom if sum(bottom[n]) / len(bottom[n]) < axis)
+    for i, n in enumerate(left_nets):
+        outer[n] = array_box[0] - 2.0 - i * SPINE_PITCH
+    for n in bottom:
+        if n not in outer:
+            outer[n] = 2 * axis - outer[NET_MIRROR[n]] if NET_MIRROR.get(n) in outer else \
+                array_box[2] + 2.0 + (len(left_nets) + len(outer)) * SPINE_PITCH
+    for n, x in outer.items():
+        bottom[n].append(x)
+        parts.setdefault((0, 'array'), {})[n] = [x]
+
     all_x = {}
     for part in parts.values():
         for net, xs in part.items():
@@ -658,6 +681,9 @@ def main(path):
     # tracks: mirrored one-sided nets share a track
     def tracks(key):
         part = parts.get(key, {})
+        if key in ('bottom', (0, 'array')):
+            table = BOTTOM_TRACKS if key == 'bottom' else ARRAY_TRACKS
+            return [[n for n in group if n in part] for group in table if set(group) & set(part)]
         order, done = [], set()
         for net in sorted(part):
             if net in done:
@@ -694,7 +720,7 @@ def main(path):
         if k > 0:
             y = max(pl.box().top for pl in rows[k - 1][2])
         y += 1.2
-        for key in ((k, 'lower'), (k, 'upper')):
+        for key in ((k, 'array'), (k, 'lower'), (k, 'upper')):
             for group in tracks(key):
                 for net in group:
                     trunk_y[(key, net)] = y
@@ -716,6 +742,8 @@ def main(path):
     for net, x, y, hits in passes:
         for c in hits[1:]:
             parent[find((c, net))] = find((hits[0], net))
+    for net in outer:
+        parent[find(('bottom', net))] = find(((0, 'array'), net))
     needs_spine = set()
     for net in all_x:
         if len({find(key) for key in trunk_y if key[1] == net}) > 1:
@@ -747,14 +775,28 @@ def main(path):
         drawing.box('Metal4', x - 0.2, y - 0.2, x + 0.2, max(ys) + 0.2)
         for ty in ys:
             drawing.via('Via3', x, ty, None, None)
+    for net, x in outer.items():
+        low, high = trunk_y[('bottom', net)], trunk_y[((0, 'array'), net)]
+        drawing.box('Metal4', x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
+        drawing.via('Via3', x, low, None, None)
+        drawing.via('Via3', x, high, None, None)
 
     # spines at the edges, on the side that holds most of a net's pins; the nets that
     # hold charge get vss spines on both sides, since a long neighbour couples several fF
     def spine_side(net):
         mean = sum(all_x[net]) / len(all_x[net])
         return 'L' if mean < axis - 2.0 else 'R' if mean > axis + 2.0 else 'B'
-    left_edge = min(array_box[0], min(min(xs) for xs in all_x.values())) - 3.0
-    right_edge = 2 * axis - left_edge
+    # inner spines start beside the rows and step over the array columns and the outer spines
+    row_x = [x for kind, well, placed in rows for pl in placed for net, x, y, d, layer in pl.pins()]
+    taken = [x for net, x, y, d, layer in array_pins] + list(outer.values())
+
+    def spine_positions(start, step, count):
+        xs, x = [], start
+        while len(xs) < count:
+            if all(abs(x - t) > 0.8 for t in taken):
+                xs.append(x)
+            x += step
+        return xs
     slots = []
     for n in sorted(n for n in needs_spine if spine_side(n) != 'R' and n not in QUIET):
         slots.append(n)
@@ -768,17 +810,21 @@ def main(path):
     for n in sorted(n for n in needs_spine if spine_side(n) == 'R'):
         twin = NET_MIRROR.get(n)
         twins[n] = index[twin] if twin in index else [len(slots) + len(twins)]
+    count = len(slots) + len(twins)
+    left_x = spine_positions(min(row_x) - 3.0, -SPINE_PITCH, count)
+    right_x = [2 * axis - x for x in left_x]
     spine_x = {}
     for n in needs_spine | {'vss'}:
         xs = []
         if n in index and spine_side(n) != 'R' or n == 'vss':
-            xs += [left_edge - i * SPINE_PITCH for i in index[n]]
+            xs += [left_x[i] for i in index[n]]
         if n in twins:
-            xs += [right_edge + i * SPINE_PITCH for i in twins[n]]
+            xs += [right_x[i] for i in twins[n]]
         elif n in index and spine_side(n) != 'L':
-            xs += [right_edge + i * SPINE_PITCH for i in index[n]]
+            xs += [right_x[i] for i in index[n]]
         spine_x[n] = xs
-        ys = [ty for (key, net), ty in trunk_y.items() if net == n or n == 'vss' and net.startswith('shield')]
+        ys = [ty for (key, net), ty in trunk_y.items()
+              if key != 'bottom' and (net == n or n == 'vss' and net.startswith('shield'))]
         for sx in xs:
             drawing.box('Metal4', sx - SPINE / 2, min(ys) - 0.3, sx + SPINE / 2, max(ys) + 0.3)
 
@@ -788,11 +834,13 @@ def main(path):
         if net.startswith('shield'):
             net = 'vss'
             span = list(spine_x['vss'])
+        elif key == 'bottom':
+            span = parts[key][net]
         else:
             span = parts[key][net] + spine_x.get(net, [])
         x0, x1 = min(span) - 0.3, max(span) + 0.3
         drawing.box('Metal3', x0, ty - TRUNK / 2, x1, ty + TRUNK / 2)
-        for sx in spine_x.get(net, []):
+        for sx in spine_x.get(net, []) if key != 'bottom' else []:
             drawing.via('Via3', sx, ty, None, None)
         if net in PORTS and net not in labelled:
             drawing.label(net, x0 + 0.3, ty)
