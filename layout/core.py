@@ -118,8 +118,9 @@ MOS = {
 # CAPACITORS, as in spice/caps.spice, ota.spice and cmfb.spice
 # name: (top plate, bottom plate, w, l); 12.91 um units go to the array by name
 UNIT = 12.91
-# Side of a trim capacitor between tp and fp (tn and fn). A CAPS entry on those nets that is
-# not a unit is a trim: it is drawn in a row of its own above the switches, over a C_DAC column.
+# A CAPS entry on tp and fp (tn and fn) that is not a unit is a trim capacitor, such as
+# 'XCTRIMP': ('tp', 'fp', TRIM_SIDE, TRIM_SIDE). It is drawn in a row of its own above the
+# switches, over a C_DAC column.
 TRIM_SIDE = 3.0
 CAPS = {
     'XCINP1': ('ap', 'bp', UNIT, UNIT),
@@ -244,7 +245,7 @@ LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Via1': (19, 0),
     'Metal2': (10, 0), 'Via2': (29, 0), 'Metal3': (30, 0), 'Via3': (49, 0), 'Metal4': (50, 0),
     'Via4': (66, 0), 'Metal5': (67, 0), 'TopVia1': (125, 0), 'TopMetal1': (126, 0),
-    'NWell': (31, 0), 'Metal3.pin': (30, 2), 'MIM': (36, 0),
+    'NWell': (31, 0), 'Metal3.pin': (30, 2),
 }
 
 
@@ -555,7 +556,8 @@ def build_array(drawing, axis):
                     vx, vy = x + PLATE + UNIT_GAP / 2, y + PLATE / 2
                 else:
                     gap = rows_y[r + 1] - y - PLATE
-                    bx0, by0, bx1, by1 = x + PLATE / 2 - 1.0, y + PLATE - 0.9, x + PLATE / 2 + 1.0, y + PLATE + gap + 0.9
+                    bx0, bx1 = x + PLATE / 2 - 1.0, x + PLATE / 2 + 1.0
+                    by0, by1 = y + PLATE - 0.9, y + PLATE + gap + 0.9
                     vx, vy = x + PLATE / 2, y + PLATE + gap / 2
                     drawing.box('Metal5', x, y + PLATE, x + PLATE, y + PLATE + gap)
                 drawing.box('TopMetal1', bx0, by0, bx1, by1)
