@@ -200,6 +200,8 @@ XSMPNP XSMPNN  XSMPPP XSMPPN  XBOTP XBOTN  XCLRNP XCLRNN  XCLRPP XCLRPN  XSHRP X
 XFPLP XFPLN  XPRETP XPRETN  XPREFP XPREFN  XDMNP XDMNN  XDMPP XDMPN  XRSTP XRSTN
 XSTRP XSTRN  XCRSP XCRSN  XAVCP XAVCN'''.split()
 MIRROR = dict(zip(PAIRS[0::2], PAIRS[1::2]))
+# the input pair is common-centroid, A B B A, so each half mirrors a finger of the same device
+MIRROR.update({'XMI2:1': 'XMI2:0', 'XMI1:0': 'XMI1:1'})
 NET_PAIRS = '''ap an  bp bn  tp tn  fp fn  vgp vgn  vinp vinn  otap otan  outp outn  foldp foldn  topp topn
 casp casn  btailp btailn  bdiodep bdioden  auxp auxn  highap highan  lowap lowan  bottomap bottoman
 highbp highbn  lowbp lowbn  bottombp bottombn'''.split()
@@ -217,7 +219,7 @@ ROWS = [
                            'XMA15', 'XMB2', 'XMB3', 'XMB7', 'XMB9', 'XMB15']),
     ('n', None, ['XZERON'], ['XMSP']),
     ('c', None, [], ['XCAP1', 'XCAP2']),
-    ('p', 'tail', [], ['XMI1']),
+    ('p', 'tail', [], ['XMI2:1', 'XMI1:0']),
     ('p', 'vdd', ['XZEROP'], ['XMPCP', 'XMB1P', 'XMB2P', 'XMZPP', 'XMA1', 'XMA8', 'XMA10', 'XMB1', 'XMB8', 'XMB10']),
     ('p', 'vdd', ['XMT'], ['XMTP', 'XMBTP']),
     ('c', None, [], ['XCSP', 'XCHAP', 'XCLAP', 'XCHBP', 'XCLBP']),
@@ -322,7 +324,11 @@ class Element:
 
 
 def mos_element(drawing, name):
-    model, drain, gate, source, bulk, w, l, ng = MOS[name]
+    # NAME:K is finger K of a device, drawn alone so that two devices can interleave
+    device, _, finger = name.partition(':')
+    model, drain, gate, source, bulk, w, l, ng = MOS[device]
+    if finger:
+        w, ng = w / ng, 1
     cell = drawing.pcell('nmos' if model == 'n' else 'pmos', {'w': f'{w}u', 'l': f'{l}u', 'ng': str(ng)})
     element = Element(name)
     element.cell = cell
@@ -430,7 +436,7 @@ def draw_element(drawing, placed):
 def build_row(drawing, kind, well, centre, left, axis):
     """Place a row at y = 0 around the axis; returns placed elements."""
     def present(names):
-        return [n for n in names if n in (CAPS if kind == 'c' else MOS)]
+        return [n for n in names if n.partition(':')[0] in (CAPS if kind == 'c' else MOS)]
     centre, left = present(centre), present(left)
     placed = []
     tie_net = 'vss' if kind == 'n' else well
