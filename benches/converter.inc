@@ -1,5 +1,4 @@
 .include ../spice/vistrel.spice
-.include ../spice/core.spice
 .include ../spice/drivers.spice
 .include ../benches/fixtures/supply.inc
 

@@ -1,6 +1,5 @@
 Vistrel headroom: OTA and bias device margins and OTA open-loop gain at the phi2 operating point
 .include ../spice/ota.spice
-.include ../spice/bias.spice
 
 * SUPPLY, REFERENCES AND BIAS
 VSUPPLY vdd 0 {vdd}

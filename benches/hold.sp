@@ -1,5 +1,4 @@
 Vistrel hold: leakage of the C_DAC top plates and C_IN input plates after the first share
-.include ../spice/core.spice
 .param cycle=800n t0=1u
 .param tshare={t0+0.25*cycle} thold={t0+1.5*cycle} tend={thold+4*cycle}
 .csparam thold={thold}
@@ -20,9 +19,8 @@ VINN vinn 0 0.3
 VPRE precharge 0 pwl(0 {vdd} {t0} {vdd} {t0+1n} 0)
 VFPL far_plates 0 pwl(0 0 {tshare-0.05*cycle} 0 {tshare-0.05*cycle+1n} {vdd} {topen-10n} {vdd} {topen-10n+1n} 0)
 VSHR share 0 pwl(0 0 {tshare} 0 {tshare+1n} {vdd} {topen} {vdd} {topen+1n} 0)
-VCLRB clear_b 0 pwl(0 0 {t0} 0 {t0+1n} {vdd})
 XCORE vinp vinn vrefp vrefn vcmi outp outn outp outn vbp vbpc vbnc vbn vcmfb
-+ 0 vdd 0 vdd vdd precharge 0 vdd 0 vdd 0 vdd precharge clear_b share far_plates 0 0 0
++ 0 vdd 0 vdd vdd precharge 0 vdd 0 vdd 0 vdd precharge share far_plates 0 0 0
 + vdd 0 0 vdd vdd 0 core
 
 .control

@@ -1,11 +1,4 @@
 Vistrel loop: OTA differential and common-mode loop gain in the phi2 configuration
-.include ../spice/core.spice
-.include ../spice/ota.spice
-.include ../spice/cmfb.spice
-.include ../spice/switches.spice
-.include ../spice/caps.spice
-.include ../spice/bias.spice
-.include ../spice/comparator.spice
 
 * SUPPLY, REFERENCES AND BIAS
 VSUPPLY vdd 0 {vdd}
@@ -22,7 +15,7 @@ VINN vinn 0 0.55
 
 * PHI2, STRAIGHT: C_IN from the virtual grounds to VCMI, CMFB set B on the outputs
 XCORE vinp vinn vrefp vrefn vcmi otap otan outp outn vbp vbpc vbnc vbn vcmfb
-+ 0 vdd 0 vdd 0 0 0 vdd 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd
++ 0 vdd 0 vdd 0 0 0 vdd 0 vdd 0 vdd 0 0 0 vdd 0 vdd
 + vdd 0 0 vdd vdd 0 core
 XCOMP outn outp 0 vdd 0 decision decisionb vcomp vdd 0 comparator
 

@@ -1,10 +1,4 @@
 Vistrel share: C_DAC top plate against C_IN input plate, each with its parasitics, in the share phase
-.include ../spice/core.spice
-.include ../spice/ota.spice
-.include ../spice/cmfb.spice
-.include ../spice/switches.spice
-.include ../spice/caps.spice
-.include ../spice/bias.spice
 
 * SUPPLY, REFERENCES AND BIAS
 VSUPPLY vdd 0 {vdd}
@@ -22,7 +16,7 @@ VINN vinn 0 0.55
 * SHARE PHASE: far plates and bottom plates at VCMI, every other switch open
 * The share switch itself is held open, so that each plate is measured on its own side.
 XCORE vinp vinn vrefp vrefn vcmi outp outn outp outn vbp vbpc vbnc vbn vcmfb
-+ 0 vdd 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0
++ 0 vdd 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 0 vdd 0 0 0
 + 0 vdd vdd 0 vdd 0 core
 
 * DC CLOSURES, OPEN AT THE MEASURING FREQUENCY

@@ -114,7 +114,7 @@ MOS = {
 UNIT = 12.91
 # A CAPS entry on tp and fp (tn and fn) that is not a unit is a trim capacitor, drawn in a row of
 # its own above the switches, over a C_DAC column.
-TRIM_SIDE = 2.66
+TRIM_SIDE = 3.75
 CAPS = {
     'XCINP1': ('ap', 'bp', UNIT, UNIT),
     'XCINP2': ('ap', 'bp', UNIT, UNIT),
@@ -182,7 +182,7 @@ ARRAY_TRACKS = [['vgp'], ['outn'], ['outp'], ['vgn']]
 QUIET = {'auxp', 'auxn', 'cmfb', 'vgp', 'vgn', 'ap', 'an', 'tp', 'tn'}
 
 PORTS = ('vinp vinn vrefp vrefn vcmi otap otan outp outn vbp vbpc vbnc vbn vcmfb '
-         'smp smpb bjn_e bjnb_e bot_e rst_e az azb zero zerob join joinb clr clrb shr fpl str_e crs_e avc '
+         'smp smpb bjn_e bjnb_e bot_e rst_e az azb zero zerob join joinb clr shr fpl str_e crs_e avc '
          'cma cmab cmb cmbb vdd vss').split()
 
 # MIRROR PAIRS, left half first

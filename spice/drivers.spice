@@ -1,6 +1,6 @@
 .subckt drivers smp_req bjn_req bot_req rst_req az_req zero_req join_req clr_req shr_req str_req crs_req
 + avc_req cma_req cmb_req pre_req strobe_req
-+ smp smpb bjn_e bjnb_e bot_e rst_e az azb zero zerob join joinb clr clrb shr fpl str_e crs_e avc
++ smp smpb bjn_e bjnb_e bot_e rst_e az azb zero zerob join joinb clr shr fpl str_e crs_e avc
 + cma cmab cmb cmbb pre preb strobe vdd vss
 
 * RC DELAYS OF THE NON-OVERLAP STAGE
@@ -111,8 +111,6 @@ Xjoinb1 joinb_1 join_gate_n vdd vss sg13g2_inv_1
 Xjoinb2 joinb joinb_1 vdd vss sg13g2_inv_4
 Xclr1 clr_1 clr_gate vdd vss sg13g2_inv_1
 Xclr2 clr clr_1 vdd vss sg13g2_inv_4                 $ 80 fF
-Xclrb1 clrb_1 clr_gate_n vdd vss sg13g2_inv_1
-Xclrb2 clrb clrb_1 vdd vss sg13g2_inv_4
 
 * SHARE AND TRANSFER
 Xshr1 shr_1 shr_gate vdd vss sg13g2_inv_1
@@ -159,7 +157,6 @@ CWzerob zerob vss 5f                                 $ wire estimate
 CWjoin join vss 5f                                   $ wire estimate
 CWjoinb joinb vss 5f                                 $ wire estimate
 CWclr clr vss 5f                                     $ wire estimate
-CWclrb clrb vss 5f                                   $ wire estimate
 CWshr shr vss 5f                                     $ wire estimate
 CWfpl fpl vss 5f                                     $ wire estimate
 CWstr str_e vss 5f                                   $ wire estimate

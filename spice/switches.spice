@@ -1,5 +1,5 @@
 .subckt switches vinp vinn vcmi vrefp vrefn ap an bp bn tp tn fp fn vgp vgn outp outn
-+ smp smpb bjn_e bjnb_e bot_e rst_e zero zerob join joinb clr clrb shr fpl str_e crs_e avc vdd vss
++ smp smpb bjn_e bjnb_e bot_e rst_e zero zerob join joinb clr shr fpl str_e crs_e avc vdd vss
 
 * INPUT SAMPLING, mid-rail transmission gates
 * L = 0.5u sits on the kit's reverse short-channel dip: 7.4 kohm worst at ss_cold, 0.65 V, against 62 kohm at L = 0.13u
