@@ -12,7 +12,7 @@ all:
 include mk/logic.mk
 include mk/layout.mk
 
-all: $(LOGIC_OUTPUTS)
+all: $(LOGIC_OUTPUTS) build/layout/core.gds
 
 # CONVERTER ON TRANSISTORS
 sim: all
@@ -35,7 +35,8 @@ test:
 	$(PYTHON) -m unittest discover -s tests -v
 
 check: all test
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; $(MAKE) --no-print-directory kit-rules || status=1; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

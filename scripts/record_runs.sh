@@ -17,7 +17,7 @@ corners=$(IFS=,; echo "$*")
 name=$(basename "$config" .toml)
 mkdir -p "$(dirname "$record")"
 started=$(date +%s)
-output=$(signoff sim "$config" "$bench" --corner "$corners" "${samples[@]}" "${at[@]}" 2>&1)
+output=$(signoff sim "$config" "$bench" --corner "$corners" "${samples[@]}" "${at[@]}" ${JOBS:+-j "$JOBS"} 2>&1)
 status=$?
 
 # Each mismatch sample's own figures, failures too, because signoff prints only the statistics.
