@@ -147,8 +147,9 @@ Changes made while building
      - Parasitics of the input, join and clear gates on C_IN's input plate left the share ratio
        1 % low, a gain error of about 1.4 % in the first converter run.
      - major
-     - Equal dummy devices, off, on each C_DAC top plate.
-     - convert bench; the extracted core will need the same balance in layout.
+     - Equal dummy devices, off, on each C_DAC top plate. They leaked at 105 C (FL7) and were
+       replaced by a MIM trim on each C_DAC, sized from the extracted core.
+     - share bench of ``signoff/core.toml`` on the extracted core; convert bench.
    * - R3-3
      - Auto-zero cannot pull the outputs back from a large previous residue in time: 0.59 mV of
        offset after a conversion that ended at 0.37 V differential.
@@ -221,8 +222,13 @@ in ``signoff/pending`` under the key given.
      - At ff_hot the OTA sinks sit below vdsat and the loop gain at 100 Hz falls to 61.4 dB
        (loop bench on the schematic, ``signoff sim`` at commit c0c1b19).
      - major
-     - Open.
-     - loop bench; pending ``ota_headroom``.
+     - The bias block makes vbnc with a follower (a resistor drop plus a term that rises with
+       temperature) and no longer cascodes the PMOS diode; the NMOS cascodes were doubled for the
+       booster's headroom. Smallest margin 91, 77 and 84 mV at tt, ss_cold and ff_hot, A0 at
+       1 kHz 72.2 dB or more (headroom bench, schematic). The loop gain at 100 Hz at ff_hot stays
+       low in the core and is not explained yet.
+     - headroom bench, the project's row ``device_margin`` (at least 50 mV) at every corner;
+       pending ``ota_headroom`` for the 100 Hz loop gain.
    * - FL7
      - The share and input plates leak about 0.58 nA differential at ff_hot, mostly through the
        PMOS share-node dummies.
@@ -240,8 +246,11 @@ in ``signoff/pending`` under the key given.
    * - FL9
      - The startup bench reads 0 us for an output that never settles.
      - major
-     - Open.
-     - pending ``startup_judgement``.
+     - The settled level is the mean over the last conversion against VDD/2, and a level more
+       than 50 mV off counts as never settled (the whole run). With the bias current held at zero
+       the bench printed 62 us and -115.5 mV (a copy of the deck, not committed).
+     - startup bench, rows ``startup`` and the project's ``startup_level`` (+/-10 mV), which
+       misses at ff_hot with -13.3 mV and is pending.
    * - FL10
      - Every bench uses an ideal supply.
      - minor

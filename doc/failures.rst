@@ -183,3 +183,40 @@ Full scale narrowed by the plate parasitics
    the far plate moves to VCMI (0.497 V of 0.5 V in the hold bench), and the input-plate
    parasitics keep part of each share's charge when C_IN is transferred, so every step is about
    1 % short. VREFP and VREFN were moved 2.5 mV outward (0.255 V apart about VCMI).
+
+Self-cascode vbnc at the edge of saturation
+   The self-cascode master set vbnc near Ut ln(ratio), which is about one vdsat by construction,
+   and at ff_hot the sink gate sat below the drain voltage that the replica needed, so the sinks,
+   the replica and the PMOS reference cascode ran 8 to 13 mV below vdsat. The bias now makes vbnc
+   with a follower from a resistor drop plus a term that rises with temperature, with the replica
+   as its load, and the PMOS diode is no longer cascoded, because taking it at the cascode's drain
+   capped both Vsd at one Vsg. Raising vbnc cut the booster pair to 56 mV at ss_cold through body
+   effect on the NMOS cascodes, which were doubled to 12 um. The headroom bench reads a smallest
+   margin of 91, 77 and 84 mV at tt, ss_cold and ff_hot (schematic).
+
+Copy current off by 1.6 times
+   A first uncascoded NMOS copy of the master current, L = 2u, gave 1.6 times the PMOS current
+   because of its drain voltage. It was cascoded (XKP) from the master stack before it was kept.
+
+Output coupled onto the auto-zero storage
+   The first extraction of the core read 63 dB of loop gain at tt against 72.5 dB on the
+   schematic. About 1.2 fF from the OTA output onto the floating auxiliary gate, against 500 fF of
+   storage, acted as negative feedback through the auxiliary pair, and adjacent spines coupled
+   14.6 fF between auxp and bdiodep. The storage side of the auto-zero switches now leaves away from
+   the output, and nets that hold charge have vss shield tracks beside them (70.3 dB).
+
+Join switch off the centre line
+   The two sides' extracted share ratios differed by 1.4 %, because the join switch sat wholly
+   left of the centre line and an ran into both halves. The first centre device of each row now
+   straddles the centre line, and the sides differ by 0.004 %.
+
+First DRC of the drawn core
+   Four rules failed and were mended in the script: Metal1 area on short device stripes (taller
+   via pads), LU.a in the middle of the 42 um tail device (a well tie above wide devices), NBL.b
+   between two well ties at the centre line (one tie on the line), and a 0.1 um TopMetal1 sliver on
+   the capacitor tabs (tabs flush with the plate).
+
+Extracted share ratio 1.5 % low
+   The extracted input plate carried about 16 fF more than the top plate, mostly wiring to its five
+   switches. The C_DAC trim was resized from the share bench on the extracted core, from 2.66 um to
+   3.75 um a side: 1.0004 at tt, 1.0016 at ss_cold and 0.9987 at ff_hot.

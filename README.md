@@ -18,44 +18,54 @@ and 3.2).
  CLK --> sequencer (SystemVerilog, d_cosim) --> RC break-before-make and kit inverters --> switch gates
 ```
 
-The OTA inputs and the DAC plates sit at VCMI = 0.30 V, the midpoint of VREFP = 0.425 V and
-VREFN = 0.175 V; the OTA outputs and comparator inputs sit at VDD/2. A conversion takes 25 cycles of
+The OTA inputs and the DAC plates sit at VCMI = 0.30 V, the midpoint of VREFP = 0.43 V and
+VREFN = 0.17 V (4 % above 0.25 V apart, so that the plate parasitics of the drawn core leave the
+full scale wider than +/-0.5 V at every corner); the OTA outputs and comparator inputs sit at VDD/2. A conversion takes 25 cycles of
 a 1.25 MHz clock: the input is sampled with the bottom plates of C_INP and C_INN joined while the
 OTA is auto-zeroed (cycles 0 to 3), transferred to C_OUT (cycle 4), and eight shares and transfers
 follow with nine decisions; the code is valid in cycle 23.
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with junction areas and estimated wire
-loads; no layout is drawn yet) in the run named, at tt (1.2 V, 27 C) unless a corner is given.
-The model and the extracted core do not exist yet, so no figure comes from either.
+The core (OTA, CMFB, switches and capacitors) is drawn by `layout/core.py` and its extracted netlist
+(Magic, capacitance only) is what the converter benches simulate; the comparator, the bias, the
+drivers and the sequencer are schematic. Figures are from `signoff sim signoff/vistrel.toml BENCH`
+one bench and one corner at a time on 2026-12-24: the convert rows at commit d75aec5, with VREFP
+and VREFN 0.26 V apart, and the other rows at commit 4bff23f, where they were 0.255 V apart. The
+model does not exist yet, so no figure comes from it.
 
-| Row | Specification | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Code error after endpoint fit (`function_tt`, `code_error`) | at most 2 LSB | 0.354 LSB | 0.354 LSB | 0.534 LSB | convert |
-| Endpoint gain (shown, no row yet) | | 1.0087 | 1.0087 | 1.0261 | convert |
-| Integrator error at the end of phi2 (`settling`) | at most 0.5 LSB | 0.0025 LSB | 0.0061 LSB | 0.0010 LSB | settle |
-| OTA phase margin, phi2 configuration (`phase_margin`) | at least 60 deg | 94.7 deg | 102.0 deg | 92.3 deg | loop |
-| CMFB phase margin (`cm_phase_margin`) | at least 45 deg | 91.4 deg | 98.0 deg | 88.2 deg | loop |
-| Loop gain at 100 Hz (shown) | | 72.4 dB | 72.6 dB | 61.4 dB | loop |
-| Start-up to VCMO within 10 mV (`startup`) | at most 20 us | 6.0 us | 5.2 us | 6.8 us | startup |
-| Offset, \|mean\| + 3 sigma, 20 samples (`offset`) | at most 10 mV | 4.40 mV from 19 samples, not measured | 4.49 mV from 18 samples, not measured | | offset |
-| Error per transfer, mean +/- 3 sigma (`transfer_error`, own row) | within 0.12 mV | 0.087 mV from 19 samples, not measured | 0.105 mV from 18 samples, not measured | | offset |
-| Power at 1.2 V, 27 C, 50 kS/s (`power`, `power_stretch`) | at most 50 uW (stretch 30 uW) | 20.2 uW | | | power |
-| Largest switch on-resistance (`switch_resistance`, shown) | | 10.9 kohm | 72.4 kohm (share switch at 0.45 V) | 5.3 kohm | switches |
-| Non-overlap gap at the switch gates (`switch_gap`, own row) | at least 2 ns | 5.14 ns | 7.96 ns | 2.91 ns | gap |
-| VCMI largest excursion, converting (shown) | | 21.6 mV | 14.6 mV | 26.6 mV | convert |
-| SNDR, model agreement, logic bench and reset, stock flow | see `signoff/pending` | not built | | | |
+| Row | Specification | tt | ss_cold | ff_hot | Level | Bench |
+|---|---|---|---|---|---|---|
+| Code error after endpoint fit (`function_tt`, `code_error`) | at most 2 LSB | 1.88 LSB | 1.13 LSB | 1.91 LSB | extracted core | convert |
+| Endpoint gain (`endpoint_gain`, own row) | at most 1 | 0.980 | 0.978 | 0.985 | extracted core | convert |
+| Integrator error at the end of phi2 (`settling`) | at most 0.5 LSB | 0.027 LSB | 0.011 LSB | 0.045 LSB | extracted core | settle |
+| OTA phase margin, phi2 configuration (`phase_margin`) | at least 60 deg | 90.5 deg | 96.2 deg | 88.8 deg | extracted core | loop |
+| CMFB phase margin (`cm_phase_margin`) | at least 45 deg | 86.0 deg | 88.6 deg | 85.6 deg | extracted core | loop |
+| Loop gain at 100 Hz (shown) | | 71.2 dB | 71.3 dB | 62.1 dB | extracted core | loop |
+| Smallest vds - vdsat of OTA and bias devices (`device_margin`, own row) | at least 50 mV | 91.0 mV | 77.1 mV | 83.9 mV | schematic | headroom |
+| OTA open-loop gain at 1 kHz (shown) | | 72.9 dB | 72.5 dB | 72.2 dB | schematic | headroom |
+| Start-up to VCMO within 10 mV (`startup`) | at most 20 us | 6.0 us | 4.4 us | 6.8 us | extracted core | startup |
+| Settled VCMO against VDD/2 (`startup_level`, own row) | within 10 mV | 3.2 mV | 6.4 mV | -2.4 mV | extracted core | startup |
+| Held C_DAC leakage, differential (`hold_leakage`, own row) | within 10 pA | -0.4 pA | 0.0 pA | 2.4 pA | extracted core | hold |
+| Input-plate leakage, differential (`input_plate_leakage`, own row) | within 10 pA | -2.2 pA | -0.1 pA | -295 pA, not met | extracted core | hold |
+| Power at 1.2 V, 27 C, 50 kS/s (`power`, `power_stretch`) | at most 50 uW (stretch 30 uW) | see the CI run | | | transistors | power |
+| Largest switch on-resistance (`switch_resistance`, shown) | | 10.9 kohm | 72.4 kohm (share switch at 0.45 V) | | schematic | switches |
+| Non-overlap gap at the switch gates (`switch_gap`, own row) | at least 2 ns | 5.14 ns | 7.91 ns | 2.89 ns | extracted core | gap |
+| VCMI largest excursion, converting (shown) | | 15.7 mV | 7.7 mV | 22.4 mV | extracted core | convert |
+| Offset, transfer error, SNDR, model agreement, logic, flow | see `signoff/pending` | | | | | |
 
-Every figure above is from the schematic. The tt column and the settle, loop, startup, gap and
-switches benches at ss_cold and ff_hot were run one bench at a time with `signoff sim` on
-2026-12-24 at commit c0c1b19; the convert figures at ss_cold and ff_hot are `make corners` at the
-same commit (`doc/runs/corners.txt`), and the offset figures are the offset bench's mismatch run
-at tt (`signoff sim` at commit c0c1b19) and `make mc` (`doc/runs/mismatch.txt`) at ss_cold. The offset rows have no
-value yet, because one sample at tt and two at ss_cold stop with "timestep too small" at a
-comparator strobe; the figures given are from the samples that ran. An over-range input of
-+0.6 V and -0.6 V converts to 511 and 0, and the mid-scale conversion after each reads 256
-(overrange bench at tt, `doc/runs/overrange.txt`).
+The drawn core (`signoff run signoff/core.toml`) passes DRC and LVS; its area is 55,642 um2
+(180.9 x 307.5 um), its extracted wiring about 2.1 pF, and its extracted share ratio (C_DAC top
+plate against C_IN input plate, each with its parasitics) 1.0004 at tt, 1.0016 at ss_cold and 0.9987
+at ff_hot (share bench of `signoff/core.toml`). The capacitor array with its dummy ring takes about
+15,000 um2 and the written-out wiring channels most of the rest.
+
+![Drawn core](doc/layout.png)
+
+The crossings of the specification's ranges (ss at 105 C, ff at 1.08 V, ff at -10 C, and the
+passives against the transistors) are recorded in `doc/runs/crossings.txt`; every block's bench met
+its rows there. The loop gain at 100 Hz follows temperature (72.2 dB at ff and -10 C, 62 dB at
+105 C), which points at leakage on the held nodes.
 
 ## Use
 
@@ -64,10 +74,14 @@ make sim CORNER=tt     # converts six DC levels on transistors, prints the six c
 make check             # builds, runs the unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make corners` runs the convert bench at ss_cold and ff_hot and `make mc` the offset bench on 20
-mismatch samples at tt and ss_cold; both append what they print, failures too, to files under
-`doc/runs/`. `make` alone builds the sequencer for d_cosim and the netlists of the non-overlap
-stage and of the synthesised sequencer into `build/`.
+`make corners` runs the convert bench at ss_cold and ff_hot, `make mc` the offset and transfer
+benches on 20 mismatch samples at tt and ss_cold and the convert bench on five mismatch samples at
+tt (`mk/mismatch.toml`), and `make crossings` each block's shortest bench at the crossings and the
+convert bench at input common modes of 0.45 and 0.65 V (`mk/crossings.toml`). All three append
+what they print, failures too, to files under `doc/runs/`. `make layout` draws the core into
+`build/layout/core.gds` and its picture into `doc/layout.png`, and `make kit-rules` measures LU.b
+and the wide-line spacing on it. `make` alone builds the sequencer for d_cosim, the netlists of the
+non-overlap stage and of the synthesised sequencer, and the core's GDS into `build/`.
 
 ### Tools
 
@@ -78,15 +92,18 @@ stage and of the synthesised sequencer into `build/`.
 | Verilator | the sequencer inside ngspice, through vlnggen |
 | Yosys with read_slang | netlists of the non-overlap stage and the synthesised sequencer |
 | Python 3 | the netlister and the code-error measurement with its tests |
+| KLayout's Python module (`$PYTHON_EXE`) with the kit's PCells | the drawn core and its picture |
+| Magic and Netgen (through `signoff`) | DRC, LVS and extraction of the core |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models, standard cells |
 
 Only SIGNOFF PASS is signed off. Until the model, the layout and the logic checks exist,
 `signoff run` ends SIGNOFF OPEN, with every open item listed in `signoff/pending`, which
 `make check` prints.
 
-The specification also asks for the project's own measurement of two kit rules (LU.b and the
-wide-metal spacing rules). That script is not built, because signoff's drc check runs the kit's
-deck, which holds both rules, on every drawn layout; no layout is drawn yet, so neither is checked.
+The project's own measurement of two kit rules, LU.b (every N+ area outside a well within 20 um of
+a substrate tie) and the wide-line spacing, is `layout/kit_rules.py`. `make check` runs it on the
+drawn core, and it fails on a broken rule or a missing layout; on the last run the farthest N+
+point lay 9.36 um from a tie and the smallest wide-line spacing margin was 0.40 um (Metal5).
 
 ### Benches
 
