@@ -22,6 +22,7 @@ corners: all
 
 mc: all
 	scripts/record_runs.sh doc/runs/mismatch.txt offset --samples 20 tt ss_cold
+	scripts/record_runs.sh doc/runs/mismatch.txt transfer --samples 20 tt ss_cold
 
 # TESTS AND SIGN-OFF
 test:

@@ -1,30 +1,16 @@
-Vistrel offset: converter offset at mid-scale, held-residue error, error per transfer and comparator offset
-.include ../spice/vistrel.spice
-.include ../spice/core.spice
-.include ../spice/drivers.spice
-.include ../spice/switches.spice
-.include ../spice/caps.spice
-.include ../spice/ota.spice
-.include ../spice/cmfb.spice
-.include ../spice/bias.spice
-.include ../spice/comparator.spice
-.include ../build/spice/nonoverlap.spice
-.param cycle=800n t0=2.0u
-.csparam half={vdd/2}
+Vistrel offset: converter offset at zero differential input, read from the code and the final residue
+.include converter.inc
 
-* SUPPLY, REFERENCES AND BIAS CURRENT, the last three through their source impedances
-* The supply is ideal: behind 1 ohm and 100 pF ngspice stopped at comparator strobes.
-* Every source ramps from zero with the supply, so the operating point is the unpowered circuit.
-VSUPPLY vdd 0 pwl(0 0 1u {vdd})
-VGROUND vss 0 0
-VREFP vrefp_source 0 pwl(0 0 1u 0.425)
-RREFP vrefp_source vrefp 1k
-VREFN vrefn_source 0 pwl(0 0 1u 0.175)
-RREFN vrefn_source vrefn 1k
-IBIAS vdd ibias pwl(0 0 1u 1u)
-RBIAS vdd ibias 10meg
-CBIAS vdd ibias 1p
-
+* FRAME, conversion 0 warms the auto-zero up and conversion 1 is measured
+.param cycle=800n t0=2.0u conv={25*cycle}
+.param measured={t0+conv} tend={t0+2*conv}
+.param gain=0.5 lsb={1/512}
+.csparam cycle={cycle}
+.csparam measured={measured}
+.csparam conv={conv}
+.csparam tend={tend}
+.csparam gain={gain}
+.csparam lsb={lsb}
 
 * INPUT, zero differential at the nominal common mode
 VINP vinp_source 0 pwl(0 0 1u 0.55)
@@ -32,64 +18,95 @@ VINN vinn_source 0 pwl(0 0 1u 0.55)
 RINP vinp_source vinp 1k
 RINN vinn_source vinn 1k
 
-* REQUESTS, driven by the bench in place of the sequencer
-* A normal frame up to the bit 1 strobe, except that the first auto-zero after power-up lasts seven
-* cycles, so that it reaches the value to which one-per-conversion auto-zeros converge: sample and
-* auto-zero in cycles 0 to 8, input transfer in 9, clear and bit 1 strobe in 10, an empty C_IN
-* transferred in 12, and from cycle 14 the integrator holds while the comparator strobes every 50 ns.
-VSMP smp_r 0 pwl(0 0 {t0+0*cycle} 0 {t0+0*cycle+0.2n} {vdd} {t0+9*cycle} {vdd} {t0+9*cycle+0.2n} 0)
-VBJN bjn_r 0 pwl(0 0 {t0+0*cycle} 0 {t0+0*cycle+0.2n} {vdd} {t0+9*cycle} {vdd} {t0+9*cycle+0.2n} 0)
-VRST rst_r 0 pwl(0 0 {t0+0*cycle} 0 {t0+0*cycle+0.2n} {vdd} {t0+9*cycle} {vdd} {t0+9*cycle+0.2n} 0)
-VZERO zero_r 0 pwl(0 0 {t0+0*cycle} 0 {t0+0*cycle+0.2n} {vdd} {t0+1*cycle} {vdd} {t0+1*cycle+0.2n} 0 {t0+8*cycle} 0 {t0+8*cycle+0.2n} {vdd} {t0+9*cycle} {vdd} {t0+9*cycle+0.2n} 0)
-VAZ az_r 0 pwl(0 0 {t0+1*cycle} 0 {t0+1*cycle+0.2n} {vdd} {t0+8*cycle} {vdd} {t0+8*cycle+0.2n} 0)
-VJOIN join_r 0 pwl(0 0 {t0+9*cycle} 0 {t0+9*cycle+0.2n} {vdd} {t0+10*cycle} {vdd} {t0+10*cycle+0.2n} 0)
-VCLR clr_r 0 pwl(0 0 {t0+10*cycle} 0 {t0+10*cycle+0.2n} {vdd} {t0+12*cycle} {vdd} {t0+12*cycle+0.2n} 0)
-VBOT bot_r 0 pwl(0 0 {t0+10*cycle} 0 {t0+10*cycle+0.2n} {vdd} {t0+12*cycle} {vdd} {t0+12*cycle+0.2n} 0)
-VSTR str_r 0 pwl(0 0 {t0+9*cycle} 0 {t0+9*cycle+0.2n} {vdd} {t0+10*cycle} {vdd} {t0+10*cycle+0.2n} 0 {t0+12*cycle} 0 {t0+12*cycle+0.2n} {vdd} {t0+13*cycle} {vdd} {t0+13*cycle+0.2n} 0)
-VAVC avc_r 0 pwl(0 0 {t0+12*cycle} 0 {t0+12*cycle+0.2n} {vdd} {t0+13*cycle} {vdd} {t0+13*cycle+0.2n} 0)
-VPRE pre_r 0 pwl(0 0 {t0+10*cycle} 0 {t0+10*cycle+0.2n} {vdd} {t0+11*cycle} {vdd} {t0+11*cycle+0.2n} 0 {t0+14*cycle} 0 {t0+14*cycle+0.2n} {vdd})
-VSHR shr_r 0 0
-VCRS crs_r 0 0
-VCMA cma_r 0 pulse(0 {vdd} {t0-2*cycle} 0.2n 0.2n {cycle-0.2n} {2*cycle})
-VCMB cmb_r 0 pulse(0 {vdd} {t0-cycle} 0.2n 0.2n {cycle-0.2n} {2*cycle})
-VSTROBE strobe_first 0 pwl(0 0 {t0+10.5*cycle} 0 {t0+10.5*cycle+0.2n} {vdd} {t0+11*cycle} {vdd} {t0+11*cycle+0.2n} 0)
-VSTROBES strobe_r strobe_first pulse(0 {vdd} {t0+14*cycle+0.3u} 0.2n 0.2n 24.6n 50n)
+* CLOCK
+VCLOCK clock_source 0 pulse(0 {vdd} {t0-2*cycle} 1n 1n {cycle/2-1n} {cycle})
+RCLOCK clock_source clk 1k
+CCLOCK clk 0 10f
 
-* CONVERTER
-XADC vinp vinn vrefp vrefn ibias smp_r bjn_r bot_r rst_r az_r zero_r join_r clr_r shr_r str_r crs_r avc_r cma_r cmb_r
-+ pre_r strobe_r decision decisionb vdd vss vistrel
-CWDECISION decision vss 5f
+* CODE READ-OUT, bench side only
+ACODE [c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] [c8 c7 c6 c5 c4 c3 c2 c1 c0] code_bridge
+.model code_bridge dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+BCODE code 0 v=256*v(c8)+128*v(c7)+64*v(c6)+32*v(c5)+16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0)
 
-* RESIDUE RAMP FOR THE COMPARATOR, a test current into the virtual grounds
-* 16 nA for 0.25 us takes the residue 4 mV down, -4 nA for 2 us brings it 8 mV up and 4 nA takes it
-* back, 0.2 mV a strobe. The trip points of both ramps are averaged, so the preamplifier lag cancels.
-IRAMPP 0 xadc.xcore.vgp pwl(0 0 {t0+14*cycle} 0 {t0+14*cycle+10n} 16n {t0+14*cycle+0.25u} 16n {t0+14*cycle+0.26u} -4n
-+ {t0+14*cycle+2.25u} -4n {t0+14*cycle+2.26u} 4n {t0+14*cycle+4.25u} 4n {t0+14*cycle+4.26u} 0)
-IRAMPN xadc.xcore.vgn 0 pwl(0 0 {t0+14*cycle} 0 {t0+14*cycle+10n} 16n {t0+14*cycle+0.25u} 16n {t0+14*cycle+0.26u} -4n
-+ {t0+14*cycle+2.25u} -4n {t0+14*cycle+2.26u} 4n {t0+14*cycle+4.25u} 4n {t0+14*cycle+4.26u} 0)
+* READING THE OFFSET
+* After the eighth transfer the integrator holds R = gain*(vin - dac + E). Here dac is the sum of the
+* ideal steps chosen by bits 1 to 8, (code - b9 + 1)/512 - 0.5 V, and E is every error of the
+* integrator referred to the input: held residue, pedestal and offset of each transfer, and the real
+* share ratios. With vin = 0, E = R/gain + dac comes from the code and the residue left on C_OUT after
+* the last decision, to microvolts. Each bit is 1 when its residue lies above the comparator's
+* threshold, so the offset is vos = threshold/gain - E, and the threshold is seen only through the nine
+* decisions: it lies above every residue decided 0 and below every residue decided 1. That bracket is
+* about one LSB wide (threshold_bracket_mv) and its midpoint is used. The residue therefore resolves the
+* integrator's part of vos far below one LSB, while the comparator's part, and so vos itself, is known
+* only to half the bracket (about +/-0.5 LSB, 0.98 mV), which is no better than the code alone gives.
 
 .control
-save v(xadc.outp) v(xadc.outn) v(decision) v(xadc.xcore.vgp) v(xadc.xcore.vgn)
-tran 2n 17.45u 0 20n
+save v(xadc.outp) v(xadc.outn) v(code) v(c8) v(c0)
+tran 2n $&tend 0 20n
 let residue = v(xadc.outn) - v(xadc.outp)
-* held residue at zero input before the bit 1 strobe, and after one empty transfer
-meas tran residue_held find residue at=10.398u
-meas tran residue_after find residue at=13.198u
-let virtual_grounds = v(xadc.xcore.vgp) - v(xadc.xcore.vgn)
-meas tran ota_input find virtual_grounds at=13.198u
-* first decision of 1 on the way up and of 0 on the way down; the strobe that made it rose 50 ns or less before
-meas tran flip_up when v(decision)=$&half rise=1 from=13.48u to=15.45u
-meas tran flip_down when v(decision)=$&half fall=1 from=15.45u to=17.45u
-let strobe_up = 13.5u + floor((flip_up - 13.5u)/50n)*50n
-let strobe_down = 13.5u + floor((flip_down - 13.5u)/50n)*50n
-meas tran trip_up find residue at=$&strobe_up
-meas tran trip_down find residue at=$&strobe_down
-* referred to the input through C_IN/C_OUT = 0.5
-let hold_offset_mv = 2000*residue_held
-let ota_offset_mv = 1000*ota_input
-let transfer_error_mv = 2000*(residue_after - residue_held)
-let comparator_offset_mv = 1000*(trip_up + trip_down)
-let vos_mv = comparator_offset_mv - hold_offset_mv
-print hold_offset_mv ota_offset_mv transfer_error_mv comparator_offset_mv vos_mv
+
+* residues seen by the nine strobes, 0.05 cycle before each strobe edge
+let at_1 = measured + 5.45*cycle
+let at_2 = measured + 8.45*cycle
+let at_3 = measured + 10.45*cycle
+let at_4 = measured + 12.45*cycle
+let at_5 = measured + 14.45*cycle
+let at_6 = measured + 16.45*cycle
+let at_7 = measured + 18.45*cycle
+let at_8 = measured + 20.45*cycle
+let at_9 = measured + 22.45*cycle
+meas tran residue_1 find residue at=$&at_1
+meas tran residue_2 find residue at=$&at_2
+meas tran residue_3 find residue at=$&at_3
+meas tran residue_4 find residue at=$&at_4
+meas tran residue_5 find residue at=$&at_5
+meas tran residue_6 find residue at=$&at_6
+meas tran residue_7 find residue at=$&at_7
+meas tran residue_8 find residue at=$&at_8
+meas tran residue_9 find residue at=$&at_9
+
+* code and the residue left after the last decision, in the measured and the first conversion
+let at_final = measured + 23.5*cycle
+let at_code = measured + 24.5*cycle
+let at_first_final = measured - conv + 23.5*cycle
+let at_first_code = measured - conv + 24.5*cycle
+meas tran residue_final find residue at=$&at_final
+meas tran code_read find v(code) at=$&at_code
+meas tran first_residue_final find residue at=$&at_first_final
+meas tran first_code_read find v(code) at=$&at_first_code
+let bits = floor(code_read/2^(8 - vector(9)))
+let decisions = bits - 2*floor(bits/2)
+let first_bits = floor(first_code_read/2^(8 - vector(9)))
+let first_decisions = first_bits - 2*floor(first_bits/2)
+let residues = vector(9)
+let residues[0] = residue_1
+let residues[1] = residue_2
+let residues[2] = residue_3
+let residues[3] = residue_4
+let residues[4] = residue_5
+let residues[5] = residue_6
+let residues[6] = residue_7
+let residues[7] = residue_8
+let residues[8] = residue_9
+
+* threshold bracket and offset
+let below = vecmax(residues - 2*decisions)
+let above = vecmin(residues + 2*(1 - decisions))
+let dac = (code_read - decisions[8] + 1)*lsb - 0.5
+let first_dac = (first_code_read - first_decisions[8] + 1)*lsb - 0.5
+let output_code = code_read
+let hold_offset_mv = 1000*residue_1/gain
+let integrator_error_mv = 1000*(residue_final/gain + dac)
+let first_integrator_error_mv = 1000*(first_residue_final/gain + first_dac)
+let comparator_offset_mv = 1000*(below + above)/(2*gain)
+let threshold_bracket_mv = 1000*(above - below)/gain
+let kick_mv = 1000*(residue_final - residue_9)/gain
+let vos_mv = comparator_offset_mv - integrator_error_mv
+if below < -0.5 | above > 0.5 | code_read < 0 | code_read > 511
+  echo "Error: the nine decisions do not bracket the comparator threshold"
+else
+  print output_code hold_offset_mv integrator_error_mv first_integrator_error_mv comparator_offset_mv
+  print threshold_bracket_mv kick_mv vos_mv
+end
 .endc
 .end
