@@ -24,6 +24,7 @@ corners: all
 mc: all
 	@status=0; \
 	scripts/record_runs.sh doc/runs/mismatch.txt offset --samples 20 tt ss_cold || status=1; \
+	scripts/record_runs.sh doc/runs/mismatch.txt transfer --samples 20 tt ss_cold || status=1; \
 	scripts/record_runs.sh --config mk/mismatch.toml doc/runs/mismatch.txt convert --samples 5 tt || status=1; \
 	exit $$status
 
