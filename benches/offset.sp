@@ -5,17 +5,19 @@ Vistrel offset: converter offset at zero differential input, read from the code 
 
 * FRAME, conversion 0 warms the auto-zero up and conversion 1 is measured
 .param measured={t0+conv} tend={t0+2*conv}
-.param gain=0.5 lsb={1/512}
+.param edge={cycle/800} gain=0.5 lsb={1/512}
 .csparam cycle={cycle}
 .csparam measured={measured}
 .csparam conv={conv}
 .csparam tend={tend}
+.csparam time_step={cycle/400}
+.csparam longest_step={cycle/40}
 .csparam gain={gain}
 .csparam lsb={lsb}
 
 * INPUT, zero differential at the nominal common mode
-VINP vinp_source 0 pwl(0 0 1u 0.55)
-VINN vinn_source 0 pwl(0 0 1u 0.55)
+VINP vinp_source 0 pwl(0 0 {t0/2} 0.55)
+VINN vinn_source 0 pwl(0 0 {t0/2} 0.55)
 
 * READING THE OFFSET
 * After the eighth transfer the integrator holds R = gain*(vin - dac + E). Here dac is the sum of the
@@ -30,8 +32,8 @@ VINN vinn_source 0 pwl(0 0 1u 0.55)
 * only to half the bracket (about +/-0.5 LSB, 0.98 mV), which is no better than the code alone gives.
 
 .control
-save v(xadc.outp) v(xadc.outn) v(code) v(c8) v(c0)
-tran 2n $&tend 0 20n
+save v(xadc.outp) v(xadc.outn) v(code)
+tran $&time_step $&tend 0 $&longest_step
 let residue = v(xadc.outn) - v(xadc.outp)
 
 * residues seen by the nine strobes, 0.05 cycle before each strobe edge

@@ -5,13 +5,15 @@ Vistrel transfer: held residue at zero input and the error of one transfer of an
 .csparam cycle={cycle}
 .csparam t0={t0}
 .csparam tend={tend}
+.csparam time_step={cycle/400}
+.csparam longest_step={cycle/40}
 .csparam gain={gain}
 
 .include fixtures/supply.inc
 
 * INPUT, zero differential at the nominal common mode
-VINP vinp_source 0 pwl(0 0 1u 0.55)
-VINN vinn_source 0 pwl(0 0 1u 0.55)
+VINP vinp_source 0 pwl(0 0 {t0/2} 0.55)
+VINN vinn_source 0 pwl(0 0 {t0/2} 0.55)
 RINP vinp_source vinp 1k
 RINN vinn_source vinn 1k
 
@@ -45,7 +47,7 @@ CWDECISION decision vss 5f
 
 .control
 save v(xadc.outp) v(xadc.outn) v(xadc.xcore.vgp) v(xadc.xcore.vgn)
-tran 2n $&tend 0 20n
+tran $&time_step $&tend 0 $&longest_step
 let residue = v(xadc.outn) - v(xadc.outp)
 let virtual_grounds = v(xadc.xcore.vgp) - v(xadc.xcore.vgn)
 

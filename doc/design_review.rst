@@ -28,9 +28,10 @@ First review
      - The plan chopped the OTA; that was replaced (see R2-1 and R2-2). The OTA is auto-zeroed
        once per conversion through an NMOS auxiliary pair, so its residual offset is tens of uV,
        and the pedestal is kept small and common mode.
-     - offset bench: ``hold_offset_mv``, ``transfer_error_mv`` and ``vos_mv`` on 20 mismatch
-       samples at tt and ss_cold (rows ``offset`` and ``transfer_error``). The model's SNDR run
-       with the measured per-transfer error is not built yet.
+     - offset bench (``vos_mv`` from the code of a real conversion) and transfer bench
+       (``hold_offset_mv``, ``transfer_error_mv``) on 20 mismatch samples at tt and ss_cold
+       (rows ``offset`` and ``transfer_error``). The model's SNDR run with the measured
+       per-transfer error is not built yet.
    * - DR2
      - After the joined-plate transfer each C_IN still held the input common mode less VCMI, so
        the share-1 node rose to about 0.5 V, where the NMOS share switch is off at ss_cold.
@@ -108,21 +109,22 @@ Second review
      - critical
      - No chopping. The OTA is auto-zeroed once per conversion and the strobes see one fixed
        configuration.
-     - offset bench (``hold_offset_mv``, ``transfer_error_mv``).
+     - transfer bench (``hold_offset_mv``, ``transfer_error_mv``).
    * - R2-2
      - C_IN keeps the OTA offset after each phi2 and shares it into C_DAC, which chopping does
        not cancel (3.3 LSB at 3 sigma).
      - critical
      - The auto-zeroed OTA leaves tens of uV on C_IN. The model must keep the voltage left on
        C_IN after each transfer.
-     - offset bench row ``transfer_error``; the model term is not built yet.
+     - transfer bench row ``transfer_error``; the model term is not built yet.
    * - R2-3
      - A model that alternates the pedestal, which does not alternate in the circuit, lets SNDR
        pass wrongly; the converter offset alone cannot size the pedestal.
      - major
-     - The offset bench measures the held error, the error per transfer and the comparator
-       offset apart. The model must take separate OTA and pedestal terms, neither alternating.
-     - offset bench; the model is not built yet.
+     - The transfer bench measures the held error and the error per transfer, and the offset
+       bench splits the converter offset into the integrator's error and the comparator's
+       threshold. The model must take separate OTA and pedestal terms, neither alternating.
+     - offset and transfer benches; the model is not built yet.
 
 Changes made while building
 ---------------------------
@@ -196,8 +198,12 @@ in ``signoff/pending`` under the key given.
      - Three of 40 mismatch samples of the offset bench stop with "timestep too small" at a
        comparator strobe.
      - major
-     - Open; the cause is not found yet.
-     - rows ``offset`` and ``transfer_error``, pending.
+     - The offset bench no longer strobes every 50 ns with the preamplifier left on. The offset
+       bench strobes once per preamplifier enable through the sequencer, and the held residue
+       and the empty transfer moved to the transfer bench, which strobes once. Every one of 20
+       samples of both ran at tt and at ss_cold. The stop itself needs the strobe request edge
+       and depends on the step history; its cause inside ngspice is not found.
+     - rows ``offset`` and ``transfer_error``; pending ``strobe_stops``.
    * - FL3
      - Endpoint gain up to 1.026 (ff_hot; convert bench on the schematic, ``make corners`` at
        commit c0c1b19), so the full scale is narrower than +/-0.5 V.
@@ -241,8 +247,11 @@ in ``signoff/pending`` under the key given.
    * - FL8
      - The offset bench does not measure offset from codes in the real frame.
      - major
-     - Open.
-     - pending ``offset_from_codes``.
+     - The offset bench converts zero input at 0.55 V common mode with the sequencer and reads
+       the offset from the code and the residue left on C_OUT, to about +/-0.5 LSB. Bisection
+       over conversions does not fit the CI time.
+     - row ``offset``: 5.47 mV at tt and 6.57 mV at ss_cold (20 samples each, schematic);
+       pending ``offset_resolution``.
    * - FL9
      - The startup bench reads 0 us for an output that never settles.
      - major
