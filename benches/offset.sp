@@ -5,7 +5,7 @@ Vistrel offset: converter offset at zero differential input, read from the code 
 
 * FRAME, conversion 0 warms the auto-zero up and conversion 1 is measured
 .param measured={t0+conv} tend={t0+2*conv}
-.param edge={cycle/800} gain=0.5 lsb={1/512}
+.param gain=0.5 lsb={1/512}
 .csparam cycle={cycle}
 .csparam measured={measured}
 .csparam conv={conv}

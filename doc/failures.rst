@@ -220,3 +220,16 @@ Extracted share ratio 1.5 % low
    The extracted input plate carried about 16 fF more than the top plate, mostly wiring to its five
    switches. The C_DAC trim was resized from the share bench on the extracted core, from 2.66 um to
    3.75 um a side: 1.0004 at tt, 1.0016 at ss_cold and 0.9987 at ff_hot.
+
+Offset bracket garbled
+   The first offset deck read from codes gave comparator offsets near -489 mV, because ngspice's
+   ``compose`` reads space-separated negative numbers as a subtraction and summed the nine
+   residues. The residue vector is now built by indexed assignment.
+
+Strobes every 50 ns stopped the offset bench
+   With the preamplifier left on and a strobe request every 50 ns, three of 40 mismatch samples
+   stopped with "timestep too small" at the first step of a strobe request edge. Cancelling that
+   edge, a 1 Gohm resistor on the floating C_DAC plates, a 2 ns step limit or trtol=50 each let the
+   sample finish, all by changing the step history; the node that ngspice names changes from run
+   to run. The cause inside ngspice is not found. The offset bench now converts in the real frame
+   with one strobe per preamplifier enable, and every sample runs.
