@@ -250,8 +250,9 @@ in ``signoff/pending`` under the key given.
      - The offset bench converts zero input at 0.55 V common mode with the sequencer and reads
        the offset from the code and the residue left on C_OUT, to about +/-0.5 LSB. Bisection
        over conversions does not fit the CI time.
-     - row ``offset``: 5.47 mV at tt and 6.57 mV at ss_cold (20 samples each, schematic);
-       pending ``offset_resolution``.
+     - row ``offset``: 5.47 mV at tt and 6.57 mV at ss_cold with the schematic core (20 samples
+       each), 1.56 mV at tt with the extracted core (20 samples; ``make mc`` stopped at ss_cold
+       after 10 samples, which gave 1.42 mV); pending ``offset_resolution``.
    * - FL9
      - The startup bench reads 0 us for an output that never settles.
      - major

@@ -233,3 +233,10 @@ Strobes every 50 ns stopped the offset bench
    sample finish, all by changing the step history; the node that ngspice names changes from run
    to run. The cause inside ngspice is not found. The offset bench now converts in the real frame
    with one strobe per preamplifier enable, and every sample runs.
+
+Transfer error of the drawn core
+   The extracted core adds -0.27 mV at tt in each empty transfer (transfer bench, 20 samples),
+   against under 0.1 mV on the schematic, and the extracted converter reads about 1.5 LSB of
+   offset and a mid-scale step about 1.7 codes short, as a constant error per transfer would give.
+   The extraction shows unbalanced bottom-plate wiring: bn carries 64 fF against 52 fF on bp, and
+   bn couples 3.9 fF to vgn against 1.0 fF from bp to vgp. Not mended yet; the row stays pending.

@@ -48,7 +48,7 @@ model does not exist yet, so no figure comes from it.
 | Settled VCMO against VDD/2 (`startup_level`, own row) | within 10 mV | 3.2 mV | 6.4 mV | -2.4 mV | extracted core | startup |
 | Held C_DAC leakage, differential (`hold_leakage`, own row) | within 10 pA | -0.4 pA | 0.0 pA | 2.4 pA | extracted core | hold |
 | Input-plate leakage, differential (`input_plate_leakage`, own row) | within 10 pA | -2.2 pA | -0.1 pA | -295 pA, not met | extracted core | hold |
-| Power at 1.2 V, 27 C, 50 kS/s (`power`, `power_stretch`) | at most 50 uW (stretch 30 uW) | see the CI run | | | transistors | power |
+| Power at 1.2 V, 27 C, 50 kS/s (`power`, `power_stretch`) | at most 50 uW (stretch 30 uW) | 23.2 uW (converter 21.4, sequencer 1.7, references 0.1) | | | extracted core, rest transistors | power |
 | Largest switch on-resistance (`switch_resistance`, shown) | | 10.9 kohm | 72.4 kohm (share switch at 0.45 V) | | schematic | switches |
 | Non-overlap gap at the switch gates (`switch_gap`, own row) | at least 2 ns | 5.14 ns | 7.91 ns | 2.89 ns | extracted core | gap |
 | VCMI largest excursion, converting (shown) | | 15.7 mV | 7.7 mV | 22.4 mV | extracted core | convert |
@@ -108,32 +108,40 @@ point lay 9.36 um from a tie and the smallest wide-line spacing margin was 0.40 
 ### Benches
 
 Run times are wall-clock seconds of one `signoff sim signoff/vistrel.toml BENCH --corner tt` on
-this 8-core machine, with up to eight benches running side by side, one ngspice thread each.
+this 8-core machine with six to eight other simulations running, one ngspice thread each, on the
+extracted core.
 
-| Bench | Deck | What it runs | Rows | Run time at tt |
+| Bench | Deck | What it runs | Rows | Run time |
 |---|---|---|---|---|
-| convert | `benches/convert.sp` | whole converter with the sequencer in d_cosim, seven conversions, six DC levels | `function_tt`, `code_error` | 720 s |
-| settle | `benches/settle.sp` | converter with tenfold transfers, input common mode 0.45 and 0.65 V | `settling` | 99 s |
-| loop | `benches/loop.sp` | AC of the core in the phi2 configuration, differential and common-mode loops | `phase_margin`, `cm_phase_margin` | 2 s |
-| headroom | `benches/headroom.sp` | OTA and bias alone at the phi2 operating point: vds - vdsat of every device and the open-loop gain at 1 kHz | `device_margin` | 2 s |
-| startup | `benches/startup.sp` | supply ramp with the clock running, no initial conditions | `startup`, `startup_level` | 289 s |
-| offset | `benches/offset.sp` | converter with mismatch and bench-driven requests: the held residue at zero input, one empty transfer, then the comparator's trip points on a slow residue ramp | `offset`, `transfer_error` | 454 s for 20 samples on 8 cores, about 180 s a sample |
-| power | `benches/power.sh` | one conversion of the converter, then the synthesised sequencer alone on kit transistor cells | `power`, `power_stretch` | 479 s |
-| gap | `benches/gap.sp` | converter over 14 cycles, gaps between phases at the switch gates | `switch_gap` | 60 s |
-| switches | `benches/switches.sp` | DC on-resistance of every signal switch over its range | `switch_resistance` | 5 s |
-| overrange | `benches/overrange.sp` | +0.6 V and -0.6 V differential, each followed by mid-scale | none, codes printed; not run by `signoff run` | 485 s |
+| convert | `benches/convert.sp` | whole converter with the sequencer in d_cosim, seven conversions, six DC levels | `function_tt`, `code_error`, `endpoint_gain` | 1104 s |
+| settle | `benches/settle.sp` | converter with tenfold transfers, input common mode 0.45 and 0.65 V | `settling` | about 140 s |
+| loop | `benches/loop.sp` | AC of the core in the phi2 configuration, differential and common-mode loops | `phase_margin`, `cm_phase_margin` | about 5 s |
+| headroom | `benches/headroom.sp` | OTA and bias alone (schematic) at the phi2 operating point: vds - vdsat of every device and the open-loop gain at 1 kHz | `device_margin` | 2 s |
+| hold | `benches/hold.sp` | core with its gates driven: precharge, share 1, then every switch off; leakage of the held plates and the share ratio | `hold_leakage`, `input_plate_leakage`, `share_ratio` | 6 s |
+| startup | `benches/startup.sp` | supply ramp with the clock running, no initial conditions | `startup`, `startup_level` | about 420 s |
+| offset | `benches/offset.sp` | converter with mismatch converting zero input in its real frame, offset from the code and the final residue | `offset` | 240 to 280 s a sample, 20 samples at tt and at ss_cold |
+| transfer | `benches/transfer.sp` | converter with mismatch and bench-driven requests: held residue, one empty transfer | `transfer_error` | about 60 s a sample |
+| power | `benches/power.sh` | one conversion of the converter, then the synthesised sequencer alone on kit transistor cells | `power`, `power_stretch` | about 500 s |
+| gap | `benches/gap.sp` | converter over 14 cycles, gaps between phases at the switch gates | `switch_gap` | about 80 s |
+| switches | `benches/switches.sp` | DC on-resistance of every signal switch over its range (schematic) | `switch_resistance` | 5 s |
+| share | `benches/share.sp` | C_DAC top plate and C_IN input plate capacitance of the extracted core (`signoff/core.toml`) | none, figures printed | 5 s |
+| overrange | `benches/overrange.sp` | +0.6 V and -0.6 V differential, each followed by mid-scale | none, codes printed; not run by `signoff run` | not run on the extracted core |
 
-The whole of `.ci/run` (`make check` in a clean clone) took 1798 s (30 minutes) on 8 cores at commit 185261d, ending SIGNOFF OPEN. It has not been run on fewer
-cores. The offset bench's 40 mismatch samples take about half of its CPU time.
+The whole of `.ci/run` (`make check` in a clean clone) took 1798 s on 8 cores at commit 185261d,
+before the core was drawn. The offset bench read from codes now takes 240 to 280 s a sample
+against about 180 s before, and the extracted core makes the convert bench about 1.5 times
+slower, so CI takes longer; its run time on the present sources is given in the last CI log.
 
 ## Files
 
 | Path | Content |
 |---|---|
-| `spice/` | one hand-written subcircuit a block: `ota`, `cmfb`, `comparator`, `switches`, `caps`, `bias`, `drivers`, and the levels above, `core` (the block to be drawn) and `vistrel` (the analog top) |
+| `spice/` | one hand-written subcircuit a block: `ota`, `cmfb`, `comparator`, `switches`, `caps`, `bias`, `drivers`, and the levels above, `core` (the drawn block) and `vistrel` (the analog top) |
+| `layout/` | `core.py`, which draws the core with the kit's PCells, its picture script and the kit-rule measurement |
 | `rtl/` | `sequencer.sv`, its d_cosim wrapper, and `nonoverlap.sv`, the kit gates of the break-before-make stage |
-| `benches/` | plain ngspice decks, and the power command |
+| `benches/` | plain ngspice decks, the shared fixtures under `benches/fixtures/`, and the power command |
 | `scripts/` | the cell netlister, the synthesis script, the code-error measurement, the run recorder |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
-| `doc/` | the design review, the design failures, recorded runs |
-| `tests/` | unit tests of the code-error measurement, with their cases |
+| `signoff/` | the locked limits, the converter's configuration, the drawn core's (`core.toml`) and the pending list |
+| `mk/` | make rules of the logic and the layout, and the configurations of the mismatch and crossing runs |
+| `doc/` | the design review, the design failures, the switch phases, the layout picture, recorded runs |
+| `tests/` | unit tests of the code-error and kit-rule measurements, with their cases, and the planted faults under `tests/faults/` |
