@@ -52,7 +52,9 @@ model does not exist yet, so no figure comes from it.
 | Largest switch on-resistance (`switch_resistance`, shown) | | 10.9 kohm | 72.4 kohm (share switch at 0.45 V) | | schematic | switches |
 | Non-overlap gap at the switch gates (`switch_gap`, own row) | at least 2 ns | 5.14 ns | 7.91 ns | 2.89 ns | extracted core | gap |
 | VCMI largest excursion, converting (shown) | | 15.7 mV | 7.7 mV | 22.4 mV | extracted core | convert |
-| Offset, transfer error, SNDR, model agreement, logic, flow | see `signoff/pending` | | | | | |
+| Offset, \|mean\| + 3 sigma, 20 samples (`offset`) | at most 10 mV | 1.56 mV | 1.42 mV (10 of 20 samples) | | extracted core | offset (`make mc`) |
+| Error per empty transfer, \|mean\| + 3 sigma (`transfer_error`, own row) | within 0.12 mV | 0.40 mV, not met | 0.36 mV, not met | | extracted core | transfer (`make mc`) |
+| SNDR, model agreement, logic, flow | see `signoff/pending` | not built | | | | |
 
 The drawn core (`signoff run signoff/core.toml`) passes DRC and LVS; its area is 55,642 um2
 (180.9 x 307.5 um), its extracted wiring about 2.1 pF, and its extracted share ratio (C_DAC top
