@@ -1,4 +1,8 @@
 Vistrel loop: OTA differential and common-mode loop gain in the phi2 configuration
+* The bias and comparator are included for signoff/core.toml, which lists the core alone;
+* signoff/vistrel.toml lists both and replaces these copies.
+.include ../spice/bias.spice
+.include ../spice/comparator.spice
 
 * SUPPLY, REFERENCES AND BIAS
 VSUPPLY vdd 0 {vdd}

@@ -1,4 +1,7 @@
 Vistrel share: C_DAC top plate against C_IN input plate, each with its parasitics, in the share phase
+* The bias and comparator are included for signoff/core.toml, which lists the core alone;
+* signoff/vistrel.toml lists both and replaces these copies.
+.include ../spice/bias.spice
 
 * SUPPLY, REFERENCES AND BIAS
 VSUPPLY vdd 0 {vdd}
