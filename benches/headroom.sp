@@ -1,16 +1,8 @@
 Vistrel headroom: OTA and bias device margins and OTA open-loop gain at the phi2 operating point
 .include ../spice/ota.spice
 
-* SUPPLY, REFERENCES AND BIAS
-VSUPPLY vdd 0 {vdd}
-VREFP vrefp_source 0 0.425
-RREFP vrefp_source vrefp 1k
-VREFN vrefn_source 0 0.175
-RREFN vrefn_source vrefn 1k
-IBIAS vdd ibias 1u
-RBIAS vdd ibias 10meg
-CBIAS vdd ibias 1p
-XBIAS ibias vbp vbpc vbnc vbn vcmfb vcomp vrefp vrefn vcmi vdd 0 bias
+* SUPPLY, REFERENCES AND BIAS, with the supply pin, as in every DC and AC bench
+.include fixtures/bias_dc.inc
 
 * OTA IN PHI2, auto-zero open, 1.4 pF a side
 XOTA inp inn outp outn cmfb az azb vbp vbpc vbnc vbn vdd 0 ota

@@ -4,16 +4,8 @@ Vistrel loop: OTA differential and common-mode loop gain in the phi2 configurati
 .include ../spice/bias.spice
 .include ../spice/comparator.spice
 
-* SUPPLY, REFERENCES AND BIAS
-VSUPPLY vdd 0 {vdd}
-VREFP vrefp_source 0 0.425
-RREFP vrefp_source vrefp 1k
-VREFN vrefn_source 0 0.175
-RREFN vrefn_source vrefn 1k
-IBIAS vdd ibias 1u
-RBIAS vdd ibias 10meg
-CBIAS vdd ibias 1p
-XBIAS ibias vbp vbpc vbnc vbn vcmfb vcomp vrefp vrefn vcmi vdd 0 bias
+* SUPPLY, REFERENCES AND BIAS, with the supply pin, as in every DC and AC bench
+.include fixtures/bias_dc.inc
 VINP vinp 0 0.55
 VINN vinn 0 0.55
 

@@ -1,7 +1,9 @@
-* SUPPLY
-VSUPPLY vdd 0 {vdd}
+* SUPPLY PIN, as in fixtures/supply.inc: 1 ohm, 1 nH and 300 pF of decoupling
+VSUPPLY vdd_source 0 {vdd}
+RSUPPLY vdd_source vdd_wire 1
+LSUPPLY vdd_wire vdd 1n
 VGROUND vss 0 0
-CDECOUPLE vdd vss 10p
+CDECOUPLE vdd vss 300p
 
 * CLOCK, RESET AND A DECISION PATTERN, through their source impedances; one conversion from t0
 .param cycle=800n t0=1.2u conv={25*cycle}
