@@ -2,10 +2,12 @@
 + smp smpb bjn_e bjnb_e bot_e rst_e zero zerob join joinb clr shr fpl str_e crs_e avc vdd vss
 
 * INPUT SAMPLING, mid-rail transmission gates
-* L = 0.5u sits on the kit's reverse short-channel dip: 7.4 kohm worst at ss_cold, 0.65 V, against 62 kohm at L = 0.13u
-XSMPNP vinp smp ap vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The NMOS is short for its high threshold, because an off NMOS leaks into the plate that sits at
+* 0.17 V after the first share (12 pA per um at 105 C, against 70 at L = 0.5u). The PMOS carries
+* mid-rail, and 31 kohm worst at ss_cold still tracks within four cycles.
+XSMPNP vinp smp ap vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSMPPP vinp smpb ap vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSMPNN vinn smp an vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSMPNN vinn smp an vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSMPPN vinn smpb an vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * C_IN BOTTOM PLATES JOINED WHILE SAMPLING
@@ -20,15 +22,15 @@ XBOTP bp bot_e vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XBOTN bn bot_e vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * INPUT PLATES JOINED FOR THE INPUT TRANSFER
-* in series with the input transfer, so sized like the input gates (under 8 kohm at ss_cold)
-XJOINN ap join an vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sized like the input gates; 31 kohm in series with two C_IN adds a pole near 10 MHz
+XJOINN ap join an vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XJOINP ap joinb an vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CLEAR, short across each C_IN
 * NMOS alone, because the bottom plate is held at VCMI and is the source; L = 0.13u for the highest
 * threshold, since every device on an input plate leaks into it at 105 C while the plate sits low
-XCLRNP ap clr bp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCLRNN an clr bn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCLRNP ap clr bp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCLRNN an clr bn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SHARE, C_DAC top plate to C_IN input plate
 * minimum charge, since what it leaves on C_DAC is a ratio error; the lower node is the source, so it still conducts from 0.55 V at ss_cold
