@@ -240,3 +240,21 @@ Transfer error of the drawn core
    offset and a mid-scale step about 1.7 codes short, as a constant error per transfer would give.
    The extraction shows unbalanced bottom-plate wiring: bn carries 64 fF against 52 fF on bp, and
    bn couples 3.9 fF to vgn against 1.0 fF from bp to vgp. Not mended yet; the row stays pending.
+
+Bottom plates and virtual grounds unbalanced
+   The extracted core coupled bn to vinn by 5.48 fF against 0.32 fF from bp to vinp, bn to vgn by
+   3.92 fF against 1.00 fF, and both bn and vgn to vcmi by about 1.2 fF more than bp and vgp. Each
+   of these pairs spans the centre line, so the channel router gave bp and vgp the bottom track
+   and bn and vgn the top one, beside other neighbours, and the bottom-plate join stood left of the
+   axis in both switch rows. Now bp, bn, vgp and vgn lie on adjacent tracks between vss shields,
+   every stub, column and spine of either half runs as far as its twin's track, a trunk covers the
+   mirror image of its twin's, the PMOS join sits right of the axis, opposite the NMOS one, the
+   off-centre gates get open stubs in the mirror position, and the array has a vss tie on each
+   side. The differences between mirrored couplings of bp, vgp, ap and tp to any net are now
+   below 0.04 fF, apart from those to vss and vdd (below 0.16 fF each, their sums within 0.02 fF)
+   and vgp against vgn to vss (0.12 fF, from the common-centroid input pair). The C_DAC trim went
+   from 3.75 to 3.94 um a side to keep the share ratio at 1.0000 at tt (1.0015 at ss_cold, 0.9981
+   at ff_hot). The transfer bench at tt (20 samples, extracted core) moved from a mean of
+   -0.265 mV to +0.035 mV per transfer, with a sigma of 0.049 mV, so the row reads 0.18 mV
+   against 0.12 mV (signoff sim, extracted core). The held residue now spans -0.20 to +0.35 mV,
+   against 1.48 to 2.03 mV before.

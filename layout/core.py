@@ -114,7 +114,7 @@ MOS = {
 UNIT = 12.91
 # A CAPS entry on tp and fp (tn and fn) that is not a unit is a trim capacitor, drawn in a row of
 # its own above the switches, over a C_DAC column.
-TRIM_SIDE = 3.75
+TRIM_SIDE = 3.94
 CAPS = {
     'XCINP1': ('ap', 'bp', UNIT, UNIT),
     'XCINP2': ('ap', 'bp', UNIT, UNIT),
@@ -176,10 +176,10 @@ DOWNWARD = {'XMZNP': 'auxp', 'XMZPP': 'auxp', 'XMZNN': 'auxn', 'XMZPN': 'auxn'}
 # Tracks below the array and where its outer spines arrive in channel 0. Each virtual ground
 # runs beside the output that its C_OUT already ties it to.
 BOTTOM_TRACKS = [['vgp', 'vgn'], ['outn', 'outp']]
-ARRAY_TRACKS = [['vgp'], ['outn'], ['outp'], ['vgn']]
+ARRAY_TRACKS = [['vgp', 'vgn'], ['outn'], ['outp']]
 
 # nets that hold charge while floating
-QUIET = {'auxp', 'auxn', 'cmfb', 'vgp', 'vgn', 'ap', 'an', 'tp', 'tn'}
+QUIET = {'auxp', 'auxn', 'cmfb', 'vgp', 'vgn', 'ap', 'an', 'bp', 'bn', 'tp', 'tn'}
 
 PORTS = ('vinp vinn vrefp vrefn vcmi otap otan outp outn vbp vbpc vbnc vbn vcmfb '
          'smp smpb bjn_e bjnb_e bot_e rst_e az azb zero zerob join joinb clr shr fpl str_e crs_e avc '
@@ -202,6 +202,10 @@ casp casn  btailp btailn  bdiodep bdioden  auxp auxn  highap highan  lowap lowan
 highbp highbn  lowbp lowbn  bottombp bottombn'''.split()
 NET_MIRROR = dict(zip(NET_PAIRS[0::2], NET_PAIRS[1::2]))
 NET_MIRROR.update(zip(NET_PAIRS[1::2], NET_PAIRS[0::2]))
+
+# Centre devices placed right of the one on the axis. The bottom-plate join of the PMOS row
+# sits opposite the NMOS one, so that the two rows' pull on bp and bn near the axis cancels.
+RIGHT_OF_CENTRE = {'XBJNP'}
 
 # ROWS, bottom to top above the capacitor array
 # (kind, well net, centre devices, left-half devices from the centre outward)
@@ -436,20 +440,25 @@ def build_row(drawing, kind, well, centre, left, axis):
     placed = []
     tie_net = 'vss' if kind == 'n' else well
 
-    # centre group: the first device straddles the axis, the others follow to its left;
+    # centre group: the first device straddles the axis, the others follow to its left (or right);
     # without one, a tie sits on the axis
     items = [element_for(drawing, n, kind) for n in centre]
     if not items and tie_net:
         items = [tie_element(drawing, kind, tie_net)]
-    edge = axis + GAP / 2
+    edge = far = axis + GAP / 2
     for i, e in enumerate(items):
         if i == 0:
             right = axis + (e.x1 - e.x0) / 2
+            far = right
+        elif e.name in RIGHT_OF_CENTRE:
+            right = far + GAP + (e.x1 - e.x0)
+            far = right
         else:
             right = edge - GAP
         # mirrored, so that the left stripe carries the left-half net
         placed.append(Placed(e, db.DTrans(db.DTrans.M90, db.DVector(right + e.x0, 0))))
-        edge = right - (e.x1 - e.x0)
+        if e.name not in RIGHT_OF_CENTRE:
+            edge = right - (e.x1 - e.x0)
 
     # left half outward, mirrored into the right half
     sequence = []
@@ -463,7 +472,7 @@ def build_row(drawing, kind, well, centre, left, axis):
         run += e.x1 - e.x0 + GAP
     if tie_net:
         sequence.append((tie_element(drawing, kind, tie_net), None))
-    cursor = edge - GAP
+    cursor = min(edge, 2 * axis - far) - GAP
     for e, n in sequence:
         dx = cursor - e.x1
         placed.append(Placed(e, db.DTrans(db.DVector(dx, 0))))
@@ -563,10 +572,11 @@ def build_array(drawing, axis):
                     drawing.box('Metal5', x, y + PLATE, x + PLATE, y + PLATE + gap)
                 drawing.box('TopMetal1', bx0, by0, bx1, by1)
                 drawing.square('TopVia1', vx, vy, 0.21)
-    tie_x = column_x(0) + PLATE + UNIT_GAP / 2
+    # one tie on each side, because the tie's column runs beside the outer C_IN column
     tie_y = rows_y[-1] + PLATE / 2 + 3.0
-    drawing.via('Via4', tie_x, tie_y, 'Metal4', None)
-    pins.append(('vss', tie_x, tie_y, 'up', 'Metal4'))
+    for tie_x in (column_x(0) + PLATE + UNIT_GAP / 2, 2 * axis - column_x(0) - PLATE - UNIT_GAP / 2):
+        drawing.via('Via4', tie_x, tie_y, 'Metal4', None)
+        pins.append(('vss', tie_x, tie_y, 'up', 'Metal4'))
 
     # active columns
     def column(c, group, r0, upward, mirrored):
@@ -697,12 +707,17 @@ def main(path):
             else:
                 order.append([net])
             done.update(order[-1])
-        # the two halves of a pair that spans the row take the outer tracks, apart
+        # The two halves of a pair that spans the row take the outer tracks, apart, unless they
+        # hold charge. Those lie side by side between shields, so that each half is crossed by
+        # the same stubs as its twin and has the same neighbours.
         ends = [g for g in order if len(g) == 1 and g[0] in NET_PAIRS[1::2] and NET_MIRROR[g[0]] in part]
         starts = [[NET_MIRROR[g[0]]] for g in ends]
-        middle = [g for g in order if g not in ends and g not in starts]
+        close = [g for start, end in zip(starts, ends) if end[0] in QUIET for g in (start, end)]
+        ends = [g for g in ends if g not in close]
+        starts = [g for g in starts if g not in close]
+        middle = [g for g in order if g not in ends and g not in starts and g not in close]
         shielded = []
-        for g in starts + middle + ends[::-1]:
+        for g in close + starts + middle + ends[::-1]:
             if QUIET & set(g):
                 if not shielded or shielded[-1][0] != 'shield':
                     shielded.append(['shield'])
@@ -752,7 +767,16 @@ def main(path):
         if len({find(key) for key in trunk_y if key[1] == net}) > 1:
             needs_spine.add(net)
 
+    # A quiet pair on two tracks has each stub, column and spine of either half run as far as
+    # the twin's track as well, so that the halves stay mirror images.
+    def reach_y(key, net):
+        twin = NET_MIRROR.get(net)
+        if net in QUIET and (key, twin) in trunk_y:
+            return [trunk_y[(key, net)], trunk_y[(key, twin)]]
+        return [trunk_y[(key, net)]]
+
     # rows and their stubs
+    off_centre = {name for kind, well, centre, left in ROWS for name in centre[1:]}
     for k, (kind, well, placed) in enumerate(rows):
         for pl in placed:
             draw_element(drawing, pl)
@@ -764,8 +788,15 @@ def main(path):
             for net, x, y, direction, layer in pl.pins():
                 key = (k + 1, 'lower') if direction == 'up' else (k, 'upper')
                 ty = trunk_y[(key, net)]
-                drawing.box('Metal2', x - STUB / 2, min(y, ty) - 0.145, x + STUB / 2, max(y, ty) + 0.145)
+                ys = reach_y(key, net) + [y]
+                drawing.box('Metal2', x - STUB / 2, min(ys) - 0.145, x + STUB / 2, max(ys) + 0.145)
                 drawing.via('Via2', x, ty, None, None)
+                # An off-centre gate gets an open stub in the mirror position as well, because the
+                # C_IN columns pass close to these stubs and would load the two plates unequally.
+                if direction == 'down' and pl.element.name in off_centre:
+                    mirror = 2 * axis - x
+                    drawing.box('Metal2', mirror - STUB / 2, min(ys) - 0.145, mirror + STUB / 2, max(ys) + 0.145)
+                    drawing.via('Via2', mirror, ty, None, None)
 
     # array columns on Metal4
     for net, x, y, direction, layer in array_pins:
@@ -775,7 +806,8 @@ def main(path):
             drawing.via('Via3', x, ty, None, None)
     for net, x, y, hits in passes:
         ys = [trunk_y[(c, net)] for c in hits]
-        drawing.box('Metal4', x - 0.2, y - 0.2, x + 0.2, max(ys) + 0.2)
+        top = max(ty for c in hits for ty in reach_y(c, net))
+        drawing.box('Metal4', x - 0.2, y - 0.2, x + 0.2, top + 0.2)
         for ty in ys:
             drawing.via('Via3', x, ty, None, None)
     for net, x in outer.items():
@@ -828,6 +860,8 @@ def main(path):
         spine_x[n] = xs
         ys = [ty for (key, net), ty in trunk_y.items()
               if key != 'bottom' and (net == n or n == 'vss' and net.startswith('shield'))]
+        if n in QUIET and NET_MIRROR.get(n) in needs_spine:
+            ys += [ty for (key, net), ty in trunk_y.items() if key != 'bottom' and net == NET_MIRROR[n]]
         for sx in xs:
             drawing.box('Metal4', sx - SPINE / 2, min(ys) - 0.3, sx + SPINE / 2, max(ys) + 0.3)
 
@@ -841,6 +875,11 @@ def main(path):
             span = parts[key][net]
         else:
             span = parts[key][net] + spine_x.get(net, [])
+            # a trunk also covers the mirror image of its twin's, so that the pair, or a net
+            # that is its own twin, is symmetric about the axis
+            twin = NET_MIRROR.get(net, net)
+            if twin in parts[key]:
+                span += [2 * axis - x for x in parts[key][twin] + spine_x.get(twin, [])]
         x0, x1 = min(span) - 0.3, max(span) + 0.3
         drawing.box('Metal3', x0, ty - TRUNK / 2, x1, ty + TRUNK / 2)
         for sx in spine_x.get(net, []) if key != 'bottom' else []:
