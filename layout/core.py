@@ -85,7 +85,7 @@ MOS = {
     'XBJNP': ('p', 'bp', 'bjnb_e', 'bn', 'vdd', 2, 0.5, 1),
     'XBOTP': ('n', 'bp', 'bot_e', 'vcmi', 'vss', 0.5, 0.13, 1),
     'XBOTN': ('n', 'bn', 'bot_e', 'vcmi', 'vss', 0.5, 0.13, 1),
-    'XJOINN': ('n', 'ap', 'join', 'an', 'vss', 1, 0.13, 1),
+    'XJOINN': ('n', 'ap', 'join', 'an', 'vss', 0.5, 0.5, 1),
     'XJOINP': ('p', 'ap', 'joinb', 'an', 'vdd', 4, 0.5, 1),
     'XCLRNP': ('n', 'ap', 'clr', 'bp', 'vss', 0.5, 0.13, 1),
     'XCLRNN': ('n', 'an', 'clr', 'bn', 'vss', 0.5, 0.13, 1),
