@@ -176,10 +176,13 @@ DOWNWARD = {'XMZNP': 'auxp', 'XMZPP': 'auxp', 'XMZNN': 'auxn', 'XMZPN': 'auxn'}
 # Tracks below the array and where its outer spines arrive in channel 0. Each virtual ground
 # runs beside the output that its C_OUT already ties it to.
 BOTTOM_TRACKS = [['vgp', 'vgn'], ['outn', 'outp']]
-ARRAY_TRACKS = [['vgp', 'vgn'], ['outn'], ['outp']]
+ARRAY_TRACKS = [['vgp', 'vgn'], ['shield'], ['outn'], ['outp'], ['shield']]
 
 # nets that hold charge while floating
 QUIET = {'auxp', 'auxn', 'cmfb', 'vgp', 'vgn', 'ap', 'an', 'bp', 'bn', 'tp', 'tn'}
+# Driven nets wired as mirror images all the same. The CMFB and OTA nodes beside an output
+# track or spine set the OTA's offset after auto-zero through their switched charge.
+MATCHED = {'outp', 'outn', 'foldp', 'foldn'}
 
 PORTS = ('vinp vinn vrefp vrefn vcmi otap otan outp outn vbp vbpc vbnc vbn vcmfb '
          'smp smpb bjn_e bjnb_e bot_e rst_e az azb zero zerob join joinb clr shr fpl str_e crs_e avc '
@@ -696,7 +699,9 @@ def main(path):
         part = parts.get(key, {})
         if key in ('bottom', (0, 'array')):
             table = BOTTOM_TRACKS if key == 'bottom' else ARRAY_TRACKS
-            return [[n for n in group if n in part] for group in table if set(group) & set(part)]
+            groups = [[n for n in group if n in part or n == 'shield'] for group in table
+                      if set(group) & (set(part) | {'shield'})]
+            return [[f'shield{next(count)}'] if g == ['shield'] else g for g in groups]
         order, done = [], set()
         for net in sorted(part):
             if net in done:
@@ -707,20 +712,27 @@ def main(path):
             else:
                 order.append([net])
             done.update(order[-1])
-        # The two halves of a pair that spans the row take the outer tracks, apart, unless they
-        # hold charge. Those lie side by side between shields, so that each half is crossed by
-        # the same stubs as its twin and has the same neighbours.
+        # The two halves of a pair that spans the row lie side by side between shields, so that
+        # each half is crossed by the same stubs as its twin and has the same neighbours. Halves
+        # that hold charge get a shield between them as well.
         ends = [g for g in order if len(g) == 1 and g[0] in NET_PAIRS[1::2] and NET_MIRROR[g[0]] in part]
         starts = [[NET_MIRROR[g[0]]] for g in ends]
-        close = [g for start, end in zip(starts, ends) if end[0] in QUIET for g in (start, end)]
-        ends = [g for g in ends if g not in close]
-        starts = [g for g in starts if g not in close]
-        middle = [g for g in order if g not in ends and g not in starts and g not in close]
+        spanning = [g for g in starts + ends]
+        middle = [g for g in order if g not in spanning]
         shielded = []
-        for g in close + starts + middle + ends[::-1]:
+
+        def shield():
+            if not shielded or shielded[-1][0] != 'shield':
+                shielded.append(['shield'])
+        for start, end in zip(starts, ends):
+            shield()
+            shielded.append(start)
+            if end[0] in QUIET:
+                shield()
+            shielded += [end, ['shield']]
+        for g in middle:
             if QUIET & set(g):
-                if not shielded or shielded[-1][0] != 'shield':
-                    shielded.append(['shield'])
+                shield()
                 shielded += [g, ['shield']]
             else:
                 shielded.append(g)
@@ -767,11 +779,11 @@ def main(path):
         if len({find(key) for key in trunk_y if key[1] == net}) > 1:
             needs_spine.add(net)
 
-    # A quiet pair on two tracks has each stub, column and spine of either half run as far as
-    # the twin's track as well, so that the halves stay mirror images.
+    # A quiet or matched pair on two tracks has each stub, column and spine of either half run as
+    # far as the twin's track as well, so that the halves stay mirror images.
     def reach_y(key, net):
         twin = NET_MIRROR.get(net)
-        if net in QUIET and (key, twin) in trunk_y:
+        if net in QUIET | MATCHED and (key, twin) in trunk_y:
             return [trunk_y[(key, net)], trunk_y[(key, twin)]]
         return [trunk_y[(key, net)]]
 
@@ -812,13 +824,17 @@ def main(path):
             drawing.via('Via3', x, ty, None, None)
     for net, x in outer.items():
         low, high = trunk_y[('bottom', net)], trunk_y[((0, 'array'), net)]
-        drawing.box('Metal4', x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
+        top = max(reach_y((0, 'array'), net))
+        drawing.box('Metal4', x - SPINE / 2, low - 0.3, x + SPINE / 2, top + 0.3)
         drawing.via('Via3', x, low, None, None)
         drawing.via('Via3', x, high, None, None)
 
     # spines at the edges, on the side that holds most of a net's pins; the nets that
     # hold charge get vss spines on both sides, since a long neighbour couples several fF
     def spine_side(net):
+        # a matched pair has one spine each, mirrored
+        if net in MATCHED:
+            return 'R' if net in NET_PAIRS[1::2] else 'L'
         mean = sum(all_x[net]) / len(all_x[net])
         return 'L' if mean < axis - 2.0 else 'R' if mean > axis + 2.0 else 'B'
     # inner spines start beside the rows and step over the array columns and the outer spines
@@ -860,7 +876,7 @@ def main(path):
         spine_x[n] = xs
         ys = [ty for (key, net), ty in trunk_y.items()
               if key != 'bottom' and (net == n or n == 'vss' and net.startswith('shield'))]
-        if n in QUIET and NET_MIRROR.get(n) in needs_spine:
+        if n in QUIET | MATCHED and NET_MIRROR.get(n) in needs_spine:
             ys += [ty for (key, net), ty in trunk_y.items() if key != 'bottom' and net == NET_MIRROR[n]]
         for sx in xs:
             drawing.box('Metal4', sx - SPINE / 2, min(ys) - 0.3, sx + SPINE / 2, max(ys) + 0.3)
