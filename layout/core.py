@@ -85,7 +85,7 @@ MOS = {
     'XBJNP': ('p', 'bp', 'bjnb_e', 'bn', 'vdd', 2, 0.5, 1),
     'XBOTP': ('n', 'bp', 'bot_e', 'vcmi', 'vss', 0.5, 0.13, 1),
     'XBOTN': ('n', 'bn', 'bot_e', 'vcmi', 'vss', 0.5, 0.13, 1),
-    'XJOINN': ('n', 'ap', 'join', 'an', 'vss', 0.5, 0.5, 1),
+    'XJOINN': ('n', 'ap', 'join', 'an', 'vss', 1, 0.13, 1),
     'XJOINP': ('p', 'ap', 'joinb', 'an', 'vdd', 4, 0.5, 1),
     'XCLRNP': ('n', 'ap', 'clr', 'bp', 'vss', 0.5, 0.13, 1),
     'XCLRNN': ('n', 'an', 'clr', 'bn', 'vss', 0.5, 0.13, 1),
@@ -884,6 +884,7 @@ def main(path):
     # trunks and port labels
     labelled = set()
     for (key, net), ty in sorted(trunk_y.items(), key=lambda item: item[1]):
+        twin = NET_MIRROR.get(net, net)
         if net.startswith('shield'):
             net = 'vss'
             span = list(spine_x['vss'])
@@ -893,10 +894,16 @@ def main(path):
             span = parts[key][net] + spine_x.get(net, [])
             # a trunk also covers the mirror image of its twin's, so that the pair, or a net
             # that is its own twin, is symmetric about the axis
-            twin = NET_MIRROR.get(net, net)
             if twin in parts[key]:
                 span += [2 * axis - x for x in parts[key][twin] + spine_x.get(twin, [])]
         x0, x1 = min(span) - 0.3, max(span) + 0.3
+        # Halves that share a track end at the least Via2 endcap toward each other, because a
+        # short centre device brings its two pins within 0.6 um.
+        if twin != net and trunk_y.get((key, twin)) == ty:
+            if max(span) < axis:
+                x1 = max(span) + 0.145
+            elif min(span) > axis:
+                x0 = min(span) - 0.145
         drawing.box('Metal3', x0, ty - TRUNK / 2, x1, ty + TRUNK / 2)
         for sx in spine_x.get(net, []) if key != 'bottom' else []:
             drawing.via('Via3', sx, ty, None, None)

@@ -22,8 +22,9 @@ XBOTP bp bot_e vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XBOTN bn bot_e vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * INPUT PLATES JOINED FOR THE INPUT TRANSFER
-* The NMOS is narrow for leakage, as at the input gates; 17 kohm worst at ss_cold
-XJOINN ap join an vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The NMOS is short for its high threshold, which leaks less into the plate at 0.17 V at 105 C;
+* 31 kohm worst at ss_cold
+XJOINN ap join an vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XJOINP ap joinb an vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CLEAR, short across each C_IN
