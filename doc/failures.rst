@@ -258,3 +258,28 @@ Bottom plates and virtual grounds unbalanced
    -0.265 mV to +0.035 mV per transfer, with a sigma of 0.049 mV, so the row reads 0.18 mV
    against 0.12 mV (signoff sim, extracted core). The held residue now spans -0.20 to +0.35 mV,
    against 1.48 to 2.03 mV before.
+
+OTA outputs routed unlike each other
+   After the bottom plates were balanced, the OTA's offset after auto-zero on the extracted core
+   still spread 3 to 4 times as wide as on the schematic (sigma 0.043 mV against 0.012 mV at tt,
+   transfer bench, 20 samples), and the transfer row read 0.18 mV against 0.12 mV. Deleting the
+   extracted capacitors on the CMFB nodes of one sample took its offset from 0.077 to 0.013 mV.
+   The channel router gave outp the bottom track of each channel and outn the top one, beside
+   different neighbours, and the outputs' spines ran beside the tail on one side and otap and otan
+   on the other. outp coupled 4.58 fF to bottomap against 0.87 fF from outn to bottoman, outn
+   6.11 fF to lowbn against 1.45 fF from outp to lowbp, and outn 7.94 fF to vbp against none from
+   outp. The outputs and the fold nodes now lie side by side between vss shields, their stubs and
+   spines run as far as the twin's track, and each half has one spine, mirrored about the axis.
+   Every coupling of outp, otap and the CMFB switched nodes matches its mirror within 0.01 fF,
+   apart from outp to vss (91.71 against 91.80 fF), and foldp against foldn to tail differ by
+   0.13 fF, from the common-centroid input pair. With the trim at 3.87 um a side (share ratio
+   1.0000 at tt, 1.0014 at ss_cold, 0.9981 at ff_hot) the transfer bench at tt (signoff sim,
+   extracted core, 20 samples) reads an OTA offset sigma of 0.032 mV and a transfer error of
+   -0.005 mV mean with a sigma of 0.034 mV, so the row is met at 0.106 mV. The core went from
+   55785 to 57175 um2.
+
+Short join NMOS shorted the input plates
+   The join NMOS straddles the centre line, and at L = 0.13u or 0.18u its two pins came within
+   0.6 um, so the ap and an halves of their shared track overlapped and LVS lost the device. At
+   L = 0.25u the halves stood closer than the Metal3 space (M3.b). Halves that share a track now
+   stop at the least Via2 endcap toward the axis, and the join NMOS is 1u by 0.13u.
