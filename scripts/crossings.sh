@@ -21,7 +21,8 @@ crossings loop & pids+=($!)
 crossings settle & pids+=($!)
 crossings gap & pids+=($!)
 crossings startup & pids+=($!)
-crossings offset --samples 1 & pids+=($!)
+# signoff draws no fewer than two mismatch samples
+crossings offset --samples 2 & pids+=($!)
 scripts/record_runs.sh "$record" convert --at vcm=0.45,0.65 ss_cold ff_hot > /dev/null & pids+=($!)
 
 status=0

@@ -17,14 +17,16 @@ corners=$(IFS=,; echo "$*")
 name=$(basename "$config" .toml)
 mkdir -p "$(dirname "$record")"
 started=$(date +%s)
+stamp=$(mktemp)
 output=$(signoff sim "$config" "$bench" --corner "$corners" "${samples[@]}" "${at[@]}" ${JOBS:+-j "$JOBS"} 2>&1)
 status=$?
 
 # Each mismatch sample's own figures, failures too, because signoff prints only the statistics.
 details=""
 if [ "${#samples[@]}" -gt 0 ]; then
+  # only this run's logs, since a run that stops before it starts leaves the last run's folder
   for log in build/signoff/"$name".sim."$bench"/spec/"$bench"/*_sample_*/run.log; do
-    [ -f "$log" ] || continue
+    [ "$log" -nt "$stamp" ] || continue
     sample=$(basename "$(dirname "$log")")
     figures=$(grep -E '^[a-z_0-9]+ += ' "$log" | awk '{ printf "%s=%s ", $1, $3 }')
     if [ "$bench" = convert ]; then
@@ -44,5 +46,6 @@ fi
 } >> "$record"
 echo "$output"
 [ -n "$details" ] && printf '%s' "$details"
+rm -f "$stamp"
 echo "recorded in $record (exit $status)"
 exit $status
