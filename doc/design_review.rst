@@ -50,7 +50,9 @@ First review
    * - DR4
      - Input and join switches near mid-rail are off at ss_cold with short devices.
      - critical
-     - Transmission gates of L = 0.5u devices, which sit on the kit's reverse short-channel dip.
+     - Transmission gates whose L = 0.5u PMOS, on the kit's reverse short-channel dip, carries
+       mid-rail. Their NMOS is L = 0.13u, for the least leakage into the input plates at 105 C,
+       so the gates reach 31 kohm at ss_cold.
      - switches bench, row ``switch_resistance`` at ss_cold; settle bench.
    * - DR5
      - The SC CMFB had no bias reference, so VCMO had no equilibrium inside the output window.
@@ -239,11 +241,13 @@ in ``signoff/pending`` under the key given.
      - The share and input plates leak about 0.58 nA differential at ff_hot, mostly through the
        PMOS share-node dummies.
      - major
-     - The dummies are replaced by a 10.6 fF MIM trim on each C_DAC, and the precharge, clear and
-       VCMI gates use L = 0.13u NMOS. The held C_DAC now leaks 0.75 pA at ff_hot. The input plates
-       still take 305 pA differential from the input and join gates, which stays open.
+     - The dummies are replaced by a MIM trim on each C_DAC, the precharge, clear and VCMI gates
+       use L = 0.13u NMOS, and so do the input and join gates, whose L = 0.5u PMOS carries
+       mid-rail. On the extracted core the held C_DAC leaks 3.0 pA and the input plates 71.3 pA
+       at ff_hot. The input plates stay above the budget's 10 pA after three attempts, because
+       the off PMOS leak by GIDL; see doc/failures.rst.
      - hold bench at every corner, the project's rows ``hold_leakage`` and
-       ``input_plate_leakage`` (pending).
+       ``input_plate_leakage`` (pending, out of reach).
    * - FL8
      - The offset bench does not measure offset from codes in the real frame.
      - major
@@ -259,10 +263,13 @@ in ``signoff/pending`` under the key given.
      - The settled level is the mean over the last conversion against VDD/2, and a level more
        than 50 mV off counts as never settled (the whole run). With the bias current held at zero
        the bench printed 62 us and -115.5 mV (a copy of the deck, not committed).
-     - startup bench, rows ``startup`` and the project's ``startup_level`` (+/-10 mV), which
-       misses at ff_hot with -13.3 mV and is pending.
+     - startup bench, rows ``startup`` and the project's ``startup_level`` (+/-10 mV), met at
+       every corner on the extracted core.
    * - FL10
      - Every bench uses an ideal supply.
      - minor
-     - Open, until the cause of FL2 is found.
-     - pending ``supply_impedance``.
+     - Every bench feeds the supply through 1 ohm and 1 nH with 300 pF of decoupling at the pins
+       (``benches/fixtures/supply.inc`` and ``bias_dc.inc``). With one strobe per preamplifier
+       enable, all 20 mismatch samples of the offset bench at tt ran to the end behind it
+       (1.58 mV, ``signoff sim`` on the core before the output balancing).
+     - every bench; offset bench at tt and ss_cold in CI.

@@ -131,7 +131,9 @@ Simulation stopped at comparator strobes
    behind 1 ohm and 100 pF, 8 of 40 mismatch samples (``make mc``, tt and ss_cold) stopped at a
    strobe with "timestep too small" at the supply node; trapezoidal integration (13 of 40),
    slower strobe edges, a sine strobe and wire estimates on the StrongARM's inner nodes did not
-   cure it. With an ideal supply the failing samples ran to the end, so the benches now use one.
+   cure it. With an ideal supply the failing samples ran to the end, so the benches used one
+   until the offset bench strobed once per preamplifier enable. The supply pin (1 ohm, 1 nH and
+   300 pF) is back in every bench, and every offset sample runs behind it.
 
 Offset read after the first auto-zero
    The first offset bench measured the frame right after power-up, whose two auto-zero cycles
@@ -176,6 +178,32 @@ Share-node dummies leaked at 105 C
    join gates need L = 0.5u NMOS to conduct at mid-rail at ss_cold (7.5 kohm), and the same low
    threshold leaks about 70 pA per um at 105 C from the plate that sits at 0.175 V after share 1.
    Halving their NMOS width for a wider PMOS would cut that by about a third at 8.8 kohm.
+
+Input plates leak at 105 C
+   After the share-node dummies went, the C_IN input plates still took 360 pA differential at
+   ff_hot (hold bench, schematic core), nearly all into the plate that sits at 0.17 V after the
+   first share. An off NMOS with its source on that plate leaks by subthreshold, 70 pA per um at
+   L = 0.5u and 12 pA per um at L = 0.13u, and an off PMOS leaks by GIDL from its gate at VDD,
+   37 pA per um into the low plate and 28 pA per um into the high one, whatever its length or
+   junction area. We made three attempts, each run with the hold bench at ff_hot and the switches
+   bench at ss_cold on the schematic core:
+
+   - The input and join NMOS went from 2u by 0.5u to 1u by 0.13u and the clear NMOS to 0.5u, with
+     the PMOS at 4u by 0.5u carrying mid-rail: 80.6 pA, with the input and join gates at
+     31 kohm worst at ss_cold and the settle bench unchanged at ss_cold (0.0061 LSB). Doubling the
+     PMOS instead gave 124 pA, because its GIDL grows with width. This sizing is kept.
+   - Every NMOS on the plate at 0.5u by 0.13u (input, join, clear and VCMI gates): 61.9 pA, but
+     the input and join gates reach 52 kohm and the VCMI gate 38.6 kohm in series with C_IN in
+     every transfer, a pole near 4 MHz beside the 3.3 MHz unity-gain frequency. Not kept.
+   - The join NMOS at 0.5u by 0.25u or 0.5u by 0.5u, which the drawn core took before its centre
+     track was mended: 94.8 and 121 pA. Not kept.
+
+   The extracted core reads 71.3 pA at ff_hot (``signoff sim`` hold). The floor of this topology
+   is the PMOS GIDL: the two 4u PMOS on each plate alone give about 37 pA differential, and a PMOS
+   narrow enough for 10 pA cannot pass mid-rail at ss_cold, where the L = 0.13u NMOS threshold is
+   about 0.55 V. Reaching 10 pA would need the shares at a higher common mode, near VDD/2, which
+   changes the architecture. The plate is exposed only while it shares, one cycle, so 71 pA moves
+   the first share by about 60 uV differential, some 0.03 LSB referred to the input.
 
 Full scale narrowed by the plate parasitics
    With the share ratio balanced, the endpoint gain was still 1.0044 at tt and 1.0087 at ff_hot
@@ -283,3 +311,12 @@ Short join NMOS shorted the input plates
    0.6 um, so the ap and an halves of their shared track overlapped and LVS lost the device. At
    L = 0.25u the halves stood closer than the Metal3 space (M3.b). Halves that share a track now
    stop at the least Via2 endcap toward the axis, and the join NMOS is 1u by 0.13u.
+
+Offset after auto-zero wider on the drawn core
+   With both sides of the drawn core mirror images, the transfer row is met at tt (0.106 mV) and
+   missed at ss_cold (0.148 mV against 0.12 mV), because the OTA's offset after the bench's first
+   auto-zero spreads 1.75 times as wide as on the schematic core (sigma 0.046 against 0.026 mV,
+   20 samples, ``signoff sim`` transfer at ss_cold). In ss_cold sample 8 the offset was -0.080 mV
+   with the auto-zero ending at the cycle edge, -0.107 mV a quarter cycle earlier and -0.147 mV
+   half a cycle earlier, and it stayed at -0.089 mV when the CMFB ran ten more cycles before the
+   auto-zero, so the CMFB's common-mode settling is not the cause. Not mended yet.
