@@ -320,3 +320,13 @@ Offset after auto-zero wider on the drawn core
    with the auto-zero ending at the cycle edge, -0.107 mV a quarter cycle earlier and -0.147 mV
    half a cycle earlier, and it stayed at -0.089 mV when the CMFB ran ten more cycles before the
    auto-zero, so the CMFB's common-mode settling is not the cause. Not mended yet.
+
+Steps short of binary on the drawn core
+   With the C_DAC trim at 3.87 um, where the share bench read a ratio of 1.0000, the converter on
+   the extracted core read 2.33 LSB of code error at tt and 2.50 LSB at ff_hot (convert bench),
+   with the codes each side of mid-scale about 2.5 codes too close. The offset bench's residues
+   showed each step at 0.497 of the one before. An ideal supply and the former input, join and
+   clear gates each gave the same six codes, so neither was the cause. Trims of 4.05, 4.3, 4.9 and
+   5.4 um gave 0.86, 1.13, 1.10 and 0.97 LSB at tt, and 4.9 um halves each step exactly (0.5000),
+   but its trim tab fails TM1.a. The trim is 4.3 um (step ratio 0.4985), which converts with
+   1.13, 0.53 and 1.66 LSB at tt, ss_cold and ff_hot (``signoff sim`` convert, extracted core).

@@ -114,7 +114,7 @@ MOS = {
 UNIT = 12.91
 # A CAPS entry on tp and fp (tn and fn) that is not a unit is a trim capacitor, drawn in a row of
 # its own above the switches, over a C_DAC column.
-TRIM_SIDE = 3.87
+TRIM_SIDE = 4.3
 CAPS = {
     'XCINP1': ('ap', 'bp', UNIT, UNIT),
     'XCINP2': ('ap', 'bp', UNIT, UNIT),
