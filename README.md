@@ -29,45 +29,52 @@ follow with nine decisions; the code is valid in cycle 23.
 
 The core (OTA, CMFB, switches and capacitors) is drawn by `layout/core.py` and its extracted netlist
 (Magic, capacitance only) is what the converter benches simulate; the comparator, the bias, the
-drivers and the sequencer are schematic. Figures are from `signoff sim signoff/vistrel.toml BENCH`
-one bench and one corner at a time on 2026-12-24: the convert rows at commit d75aec5, with VREFP
-and VREFN 0.26 V apart, and the other rows at commit 4bff23f, where they were 0.255 V apart. The
-model does not exist yet, so no figure comes from it.
+drivers and the sequencer are schematic. Figures are from the `.ci/run` rehearsal of commit 0d4e738
+in a clean clone on 2026-12-25 (`signoff run signoff/vistrel.toml`), unless a row says otherwise.
+The model does not exist yet, so no figure comes from it.
 
 | Row | Specification | tt | ss_cold | ff_hot | Level | Bench |
 |---|---|---|---|---|---|---|
-| Code error after endpoint fit (`function_tt`, `code_error`) | at most 2 LSB | 1.88 LSB | 1.13 LSB | 1.91 LSB | extracted core | convert |
-| Endpoint gain (`endpoint_gain`, own row) | at most 1 | 0.980 | 0.978 | 0.985 | extracted core | convert |
-| Integrator error at the end of phi2 (`settling`) | at most 0.5 LSB | 0.027 LSB | 0.011 LSB | 0.045 LSB | extracted core | settle |
-| OTA phase margin, phi2 configuration (`phase_margin`) | at least 60 deg | 90.5 deg | 96.2 deg | 88.8 deg | extracted core | loop |
-| CMFB phase margin (`cm_phase_margin`) | at least 45 deg | 86.0 deg | 88.6 deg | 85.6 deg | extracted core | loop |
+| Code error after endpoint fit (`function_tt`, `code_error`) | at most 2 LSB | 1.13 LSB | 0.53 LSB | 1.66 LSB | extracted core | convert |
+| Endpoint gain (`endpoint_gain`, own row) | at most 1 | 0.978 | 0.976 | 0.983 | extracted core | convert |
+| Integrator error at the end of phi2 (`settling`) | at most 0.5 LSB | 0.0030 LSB | 0.0074 LSB | 0.0025 LSB | extracted core | settle |
+| OTA phase margin, phi2 configuration (`phase_margin`) | at least 60 deg | 90.9 deg | 97.1 deg | 89.1 deg | extracted core | loop |
+| CMFB phase margin (`cm_phase_margin`) | at least 45 deg | 86.5 deg | 89.2 deg | 86.0 deg | extracted core | loop |
 | Loop gain at 100 Hz (shown) | | 71.2 dB | 71.3 dB | 62.1 dB | extracted core | loop |
 | Smallest vds - vdsat of OTA and bias devices (`device_margin`, own row) | at least 50 mV | 91.0 mV | 77.1 mV | 83.9 mV | schematic | headroom |
 | OTA open-loop gain at 1 kHz (shown) | | 72.9 dB | 72.5 dB | 72.2 dB | schematic | headroom |
 | Start-up to VCMO within 10 mV (`startup`) | at most 20 us | 6.0 us | 4.4 us | 6.8 us | extracted core | startup |
-| Settled VCMO against VDD/2 (`startup_level`, own row) | within 10 mV | 3.2 mV | 6.4 mV | -2.4 mV | extracted core | startup |
-| Held C_DAC leakage, differential (`hold_leakage`, own row) | within 10 pA | -0.4 pA | 0.0 pA | 2.4 pA | extracted core | hold |
-| Input-plate leakage, differential (`input_plate_leakage`, own row) | within 10 pA | -2.2 pA | -0.1 pA | -295 pA, not met | extracted core | hold |
-| Power at 1.2 V, 27 C, 50 kS/s (`power`, `power_stretch`) | at most 50 uW (stretch 30 uW) | 23.2 uW (converter 21.4, sequencer 1.7, references 0.1) | | | extracted core, rest transistors | power |
-| Largest switch on-resistance (`switch_resistance`, shown) | | 10.9 kohm | 72.4 kohm (share switch at 0.45 V) | | schematic | switches |
-| Non-overlap gap at the switch gates (`switch_gap`, own row) | at least 2 ns | 5.14 ns | 7.91 ns | 2.89 ns | extracted core | gap |
-| VCMI largest excursion, converting (shown) | | 15.7 mV | 7.7 mV | 22.4 mV | extracted core | convert |
-| Offset, \|mean\| + 3 sigma, 20 samples (`offset`) | at most 10 mV | 1.56 mV | 1.42 mV (10 of 20 samples) | | extracted core | offset (`make mc`) |
-| Error per empty transfer, \|mean\| + 3 sigma (`transfer_error`, own row) | within 0.12 mV | 0.40 mV, not met | 0.36 mV, not met | | extracted core | transfer (`make mc`) |
+| Settled VCMO against VDD/2 (`startup_level`, own row) | within 10 mV | 3.0 mV | 6.3 mV | -2.7 mV | extracted core | startup |
+| Held C_DAC leakage, differential (`hold_leakage`, own row) | within 10 pA | -0.4 pA | -0.3 pA | 3.4 pA | extracted core | hold |
+| Input-plate leakage, differential (`input_plate_leakage`, own row) | within 10 pA | -1.5 pA | -0.7 pA | -70.9 pA, not met, out of reach after three attempts | extracted core | hold |
+| Power at 1.2 V, 27 C, 50 kS/s (`power`, `power_stretch`) | at most 50 uW (stretch 30 uW) | 23.2 uW (converter 21.4, references 0.1, sequencer the rest) | | | extracted core, rest transistors | power |
+| Largest switch on-resistance (`switch_resistance`, shown) | | | 72.4 kohm (share switch at 0.45 V) | | schematic | switches |
+| Non-overlap gap at the switch gates (`switch_gap`, own row) | at least 2 ns | 5.11 ns | 7.91 ns | 2.90 ns | extracted core | gap |
+| Offset, \|mean\| + 3 sigma, 20 samples (`offset`) | at most 10 mV | 1.99 mV | 3.77 mV | | extracted core | offset |
+| Error per empty transfer, \|mean\| + 3 sigma (`transfer_error`, own row) | within 0.12 mV | 0.116 mV | 0.150 mV, not met | | extracted core | transfer |
 | SNDR, model agreement, logic, flow | see `signoff/pending` | not built | | | | |
 
-The drawn core (`signoff run signoff/core.toml`) passes DRC and LVS; its area is 55,642 um2
-(180.9 x 307.5 um), its extracted wiring about 2.1 pF, and its extracted share ratio (C_DAC top
-plate against C_IN input plate, each with its parasitics) 1.0004 at tt, 1.0016 at ss_cold and 0.9987
-at ff_hot (share bench of `signoff/core.toml`). The capacitor array with its dummy ring takes about
-15,000 um2 and the written-out wiring channels most of the rest.
+The input and join gates reach 31 kohm at ss_cold (switches bench), since their NMOS is short to
+leak less into the input plates at 105 C.
+
+The drawn core (`signoff run signoff/core.toml`) passes DRC and LVS; its area is 57,252 um2
+(178.5 x 320.7 um). Both halves are mirror images: bottom plates, virtual grounds, outputs and
+fold nodes run on adjacent tracks between vss shields, and their mirrored couplings agree within
+0.02 fF except to the supplies (`scripts/coupling.py`). The C_DAC trim (4.3 um a side) is sized
+from the converter's step ratio, 0.4985 a halving at tt (offset bench residues, extracted core),
+because the share bench's small-signal ratio, 1.0000 with a 3.87 um trim, left every step 0.3 %
+short of half.
 
 ![Drawn core](doc/layout.png)
 
 The crossings of the specification's ranges (ss at 105 C, ff at 1.08 V, ff at -10 C, and the
-passives against the transistors) are recorded in `doc/runs/crossings.txt`; every block's bench met
-its rows there. The loop gain at 100 Hz follows temperature (72.2 dB at ff and -10 C, 62 dB at
-105 C), which points at leakage on the held nodes.
+passives against the transistors) are recorded in `doc/runs/crossings.txt`, run at commit 5361e01
+with the 3.87 um trim: loop, settle, gap, startup and offset (two samples, the fewest that
+`signoff sim` draws) met their rows at all seven. The convert bench at input common modes of
+0.45 and 0.65 V gave the same codes as at each other at ss_cold and at ff_hot, and missed the code
+error row at ff_hot with that trim (2.50 LSB); it has not been rerun with the 4.3 um trim. The
+loop gain at 100 Hz follows temperature (62 dB at 105 C), which points at leakage on the held
+nodes.
 
 ## Use
 
@@ -129,10 +136,8 @@ extracted core.
 | share | `benches/share.sp` | C_DAC top plate and C_IN input plate capacitance of the extracted core (`signoff/core.toml`) | none, figures printed | 5 s |
 | overrange | `benches/overrange.sp` | +0.6 V and -0.6 V differential, each followed by mid-scale | none, codes printed; not run by `signoff run` | not run on the extracted core |
 
-The whole of `.ci/run` (`make check` in a clean clone) took 1798 s on 8 cores at commit 185261d,
-before the core was drawn. The offset bench read from codes now takes 240 to 280 s a sample
-against about 180 s before, and the extracted core makes the convert bench about 1.5 times
-slower, so CI takes longer; its run time on the present sources is given in the last CI log.
+The whole of `.ci/run` (`make check` in a clean clone) took about 67 minutes on 8 cores at commit 0d4e738, 3992 s of it in the spec group.
+The offset bench (40 samples of two conversions each) takes over half of its CPU time.
 
 ## Files
 
