@@ -12,13 +12,13 @@ VINN vinn_source 0 pwl(0 0 1u 0.5)
 
 .control
 save v(vdd) v(xadc.smp) v(xadc.smpb) v(xadc.bjn_e) v(xadc.bjnb_e) v(xadc.bot_e) v(xadc.rst_e)
-+ v(xadc.az) v(xadc.azb) v(xadc.zero) v(xadc.zerob) v(xadc.join) v(xadc.joinb) v(xadc.clr)
++ v(xadc.az) v(xadc.azb) v(xadc.zero) v(xadc.zerob) v(xadc.clr)
 + v(xadc.shr) v(xadc.fpl) v(xadc.str_e) v(xadc.crs_e) v(xadc.avc) v(xadc.cma) v(xadc.cmab) v(xadc.cmb) v(xadc.cmbb)
 tran 1n $&tend 0 20n
 
 * KINDS: 0 on when high, 1 on when low, 2 early copy on when high, 3 early copy on when low
-set names = ( smp az zero join clr shr avc cma cmb smpb azb zerob joinb cmab cmbb bjn_e bot_e rst_e fpl str_e crs_e bjnb_e )
-set kinds = ( 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 2 2 2 2 2 2 3 )
+set names = ( smp az zero clr shr avc cma cmb smpb azb zerob cmab cmbb bjn_e bot_e rst_e fpl str_e crs_e bjnb_e )
+set kinds = ( 0 0 0 0 0 0 0 0 1 1 1 1 1 2 2 2 2 2 2 3 )
 meas tran supply find v(vdd) at=$&t0
 let threshold = supply/2
 let gap_min = 1
@@ -40,7 +40,7 @@ while edge le 13
   let early_offs = 0
   let normal_offs = 0
   let index = 1
-  while index le 22
+  while index le 20
     set name = $names[$&index]
     set kind = $kinds[$&index]
     let crossing = -1

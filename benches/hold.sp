@@ -20,7 +20,7 @@ VPRE precharge 0 pwl(0 {vdd} {t0} {vdd} {t0+1n} 0)
 VFPL far_plates 0 pwl(0 0 {tshare-0.05*cycle} 0 {tshare-0.05*cycle+1n} {vdd} {topen-10n} {vdd} {topen-10n+1n} 0)
 VSHR share 0 pwl(0 0 {tshare} 0 {tshare+1n} {vdd} {topen} {vdd} {topen+1n} 0)
 XCORE vinp vinn vrefp vrefn vcmi outp outn outp outn vbp vbpc vbnc vbn vcmfb
-+ 0 vdd 0 vdd vdd precharge 0 vdd 0 vdd 0 vdd precharge share far_plates 0 0 0
++ 0 vdd 0 vdd vdd precharge 0 vdd 0 vdd precharge share far_plates 0 0 0
 + vdd 0 0 vdd vdd 0 core
 
 .control

@@ -11,7 +11,7 @@ VINN vinn 0 0.55
 
 * PHI2, STRAIGHT: C_IN from the virtual grounds to VCMI, CMFB set B on the outputs
 XCORE vinp vinn vrefp vrefn vcmi otap otan outp outn vbp vbpc vbnc vbn vcmfb
-+ 0 vdd 0 vdd 0 0 0 vdd 0 vdd 0 vdd 0 0 0 vdd 0 vdd
++ 0 vdd 0 vdd 0 0 0 vdd 0 vdd 0 0 0 vdd 0 vdd
 + vdd 0 0 vdd vdd 0 core
 XCOMP outn outp 0 vdd 0 decision decisionb vcomp vdd 0 comparator
 

@@ -23,7 +23,7 @@ RDECISION decision_source decision 1k
 CDECISION decision 0 10f
 
 * SEQUENCER, each request loaded by the inverter that drives its RC delay
-XSEQ clk rst_n decision smp bjn bot rst az zero join clr shr str crs avc cma cmb pre strobe
+XSEQ clk rst_n decision smp bjn bot rst az zero clr shr str crs avc cma cmb pre strobe
 + code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdd vss sequencer_gates
 XLSMP smp_load smp vdd vss sg13g2_inv_1
 XLBJN bjn_load bjn vdd vss sg13g2_inv_1
@@ -31,7 +31,6 @@ XLBOT bot_load bot vdd vss sg13g2_inv_1
 XLRST rst_load rst vdd vss sg13g2_inv_1
 XLAZ az_load az vdd vss sg13g2_inv_1
 XLZERO zero_load zero vdd vss sg13g2_inv_1
-XLJOIN join_load join vdd vss sg13g2_inv_1
 XLCLR clr_load clr vdd vss sg13g2_inv_1
 XLSHR shr_load shr vdd vss sg13g2_inv_1
 XLSTR str_load str vdd vss sg13g2_inv_1

@@ -11,7 +11,7 @@ VINN vinn 0 0.55
 * SHARE PHASE: far plates and bottom plates at VCMI, every other switch open
 * The share switch itself is held open, so that each plate is measured on its own side.
 XCORE vinp vinn vrefp vrefn vcmi outp outn outp outn vbp vbpc vbnc vbn vcmfb
-+ 0 vdd 0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 0 vdd 0 0 0
++ 0 vdd 0 vdd vdd 0 0 vdd 0 vdd 0 0 vdd 0 0 0
 + 0 vdd vdd 0 vdd 0 core
 
 * DC CLOSURES, OPEN AT THE MEASURING FREQUENCY

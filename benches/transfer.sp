@@ -27,12 +27,12 @@ VRST rst_r 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {t0+9*cycle} {vdd} {t0+9*cycle+edge}
 VZERO zero_r 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {t0+cycle} {vdd} {t0+cycle+edge} 0 {t0+8*cycle} 0 {t0+8*cycle+edge} {vdd}
 + {t0+9*cycle} {vdd} {t0+9*cycle+edge} 0)
 VAZ az_r 0 pwl(0 0 {t0+cycle} 0 {t0+cycle+edge} {vdd} {t0+8*cycle} {vdd} {t0+8*cycle+edge} 0)
-VJOIN join_r 0 pwl(0 0 {t0+9*cycle} 0 {t0+9*cycle+edge} {vdd} {t0+10*cycle} {vdd} {t0+10*cycle+edge} 0)
 VCLR clr_r 0 pwl(0 0 {t0+10*cycle} 0 {t0+10*cycle+edge} {vdd} {t0+12*cycle} {vdd} {t0+12*cycle+edge} 0)
 VBOT bot_r 0 pwl(0 0 {t0+10*cycle} 0 {t0+10*cycle+edge} {vdd} {t0+12*cycle} {vdd} {t0+12*cycle+edge} 0)
 VSTR str_r 0 pwl(0 0 {t0+9*cycle} 0 {t0+9*cycle+edge} {vdd} {t0+10*cycle} {vdd} {t0+10*cycle+edge} 0
 + {t0+12*cycle} 0 {t0+12*cycle+edge} {vdd} {t0+13*cycle} {vdd} {t0+13*cycle+edge} 0)
-VAVC avc_r 0 pwl(0 0 {t0+12*cycle} 0 {t0+12*cycle+edge} {vdd} {t0+13*cycle} {vdd} {t0+13*cycle+edge} 0)
+VAVC avc_r 0 pwl(0 0 {t0+9*cycle} 0 {t0+9*cycle+edge} {vdd} {t0+10*cycle} {vdd} {t0+10*cycle+edge} 0
++ {t0+12*cycle} 0 {t0+12*cycle+edge} {vdd} {t0+13*cycle} {vdd} {t0+13*cycle+edge} 0)
 VPRE pre_r 0 pwl(0 0 {t0+10*cycle} 0 {t0+10*cycle+edge} {vdd} {t0+11*cycle} {vdd} {t0+11*cycle+edge} 0)
 VSTROBE strobe_r 0 pwl(0 0 {t0+10.5*cycle} 0 {t0+10.5*cycle+edge} {vdd} {t0+11*cycle} {vdd} {t0+11*cycle+edge} 0)
 VSHR shr_r 0 0
@@ -41,7 +41,7 @@ VCMA cma_r 0 pulse(0 {vdd} {t0-2*cycle} {edge} {edge} {cycle-edge} {2*cycle})
 VCMB cmb_r 0 pulse(0 {vdd} {t0-cycle} {edge} {edge} {cycle-edge} {2*cycle})
 
 * CONVERTER
-XADC vinp vinn vrefp vrefn ibias smp_r bjn_r bot_r rst_r az_r zero_r join_r clr_r shr_r str_r crs_r avc_r cma_r cmb_r
+XADC vinp vinn vrefp vrefn ibias smp_r bjn_r bot_r rst_r az_r zero_r clr_r shr_r str_r crs_r avc_r cma_r cmb_r
 + pre_r strobe_r decision decisionb vdd vss vistrel
 CWDECISION decision vss 5f
 

@@ -30,9 +30,6 @@ bottom plates open first and each sample or share is defined at a constant node.
    * - ``zero``, ``zerob``
      - OTA outputs shorted (C_OUT reset)
      - 0 and 3
-   * - ``join``, ``joinb``
-     - input plates ``ap`` and ``an`` joined for the input transfer
-     - 4
    * - ``str_e``
      - straight transfer, ``bp`` to ``vgp`` and ``bn`` to ``vgn``
      - 4, and each transfer (7 to 21, odd) whose bit is 0, early
@@ -40,8 +37,9 @@ bottom plates open first and each sample or share is defined at a constant node.
      - crossed transfer, ``bp`` to ``vgn`` and ``bn`` to ``vgp``
      - each transfer whose bit is 1, early
    * - ``avc``
-     - input plates ``ap`` and ``an`` to VCMI during a transfer
-     - 7 to 21, odd
+     - input plates ``ap`` and ``an`` to VCMI during a transfer; C_IN holds only differential
+       charge after the sample, so the input transfer uses the same gates
+     - 4, and 7 to 21, odd
    * - ``clr``, ``clrb``
      - clear, ``ap`` to ``bp`` and ``an`` to ``bn``
      - 5

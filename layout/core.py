@@ -85,8 +85,6 @@ MOS = {
     'XBJNP': ('p', 'bp', 'bjnb_e', 'bn', 'vdd', 2, 0.5, 1),
     'XBOTP': ('n', 'bp', 'bot_e', 'vcmi', 'vss', 0.5, 0.13, 1),
     'XBOTN': ('n', 'bn', 'bot_e', 'vcmi', 'vss', 0.5, 0.13, 1),
-    'XJOINN': ('n', 'ap', 'join', 'an', 'vss', 1, 0.13, 1),
-    'XJOINP': ('p', 'ap', 'joinb', 'an', 'vdd', 4, 0.5, 1),
     'XCLRNP': ('n', 'ap', 'clr', 'bp', 'vss', 0.5, 0.13, 1),
     'XCLRNN': ('n', 'an', 'clr', 'bn', 'vss', 0.5, 0.13, 1),
     'XSHRP': ('n', 'tp', 'shr', 'ap', 'vss', 0.3, 0.13, 1),
@@ -112,9 +110,6 @@ MOS = {
 # CAPACITORS, as in spice/caps.spice, ota.spice and cmfb.spice
 # name: (top plate, bottom plate, w, l); 12.91 um units go to the array by name
 UNIT = 12.91
-# A CAPS entry on tp and fp (tn and fn) that is not a unit is a trim capacitor, drawn in a row of
-# its own above the switches, over a C_DAC column.
-TRIM_SIDE = 4.3
 CAPS = {
     'XCINP1': ('ap', 'bp', UNIT, UNIT),
     'XCINP2': ('ap', 'bp', UNIT, UNIT),
@@ -132,8 +127,6 @@ CAPS = {
     'XCDACN2': ('tn', 'fn', UNIT, UNIT),
     'XCDACN3': ('tn', 'fn', UNIT, UNIT),
     'XCDACN4': ('tn', 'fn', UNIT, UNIT),
-    'XCTRIMP': ('tp', 'fp', TRIM_SIDE, TRIM_SIDE),
-    'XCTRIMN': ('tn', 'fn', TRIM_SIDE, TRIM_SIDE),
     'XCOUTP1': ('vgp', 'outn', UNIT, UNIT),
     'XCOUTP2': ('vgp', 'outn', UNIT, UNIT),
     'XCOUTP3': ('vgp', 'outn', UNIT, UNIT),
@@ -185,7 +178,7 @@ QUIET = {'auxp', 'auxn', 'cmfb', 'vgp', 'vgn', 'ap', 'an', 'bp', 'bn', 'tp', 'tn
 MATCHED = {'outp', 'outn', 'foldp', 'foldn'}
 
 PORTS = ('vinp vinn vrefp vrefn vcmi otap otan outp outn vbp vbpc vbnc vbn vcmfb '
-         'smp smpb bjn_e bjnb_e bot_e rst_e az azb zero zerob join joinb clr shr fpl str_e crs_e avc '
+         'smp smpb bjn_e bjnb_e bot_e rst_e az azb zero zerob clr shr fpl str_e crs_e avc '
          'cma cmab cmb cmbb vdd vss').split()
 
 # MIRROR PAIRS, left half first
@@ -206,17 +199,16 @@ highbp highbn  lowbp lowbn  bottombp bottombn'''.split()
 NET_MIRROR = dict(zip(NET_PAIRS[0::2], NET_PAIRS[1::2]))
 NET_MIRROR.update(zip(NET_PAIRS[1::2], NET_PAIRS[0::2]))
 
-# Centre devices placed right of the one on the axis. The bottom-plate join of the PMOS row
-# sits opposite the NMOS one, so that the two rows' pull on bp and bn near the axis cancels.
-RIGHT_OF_CENTRE = {'XBJNP'}
+# Centre devices placed right of the one on the axis
+RIGHT_OF_CENTRE = set()
 
 # ROWS, bottom to top above the capacitor array
 # (kind, well net, centre devices, left-half devices from the centre outward)
 ROWS = [
-    ('n', None, ['XJOINN', 'XBJNN'],
+    ('n', None, ['XBJNN'],
      ['XSHRP', 'XPRETP', 'XAVCP', 'XCLRNP', 'XSMPNP', 'XBOTP', 'XSTRP', 'XCRSP', 'XRSTP', 'XFPLP',
       'XPREFP']),
-    ('p', 'vdd', ['XJOINP', 'XBJNP'], ['XSMPPP']),
+    ('p', 'vdd', ['XBJNP'], ['XSMPPP']),
     ('n', None, ['XMAT'], ['XMAP', 'XMZNP', 'XMNCP', 'XMBLP1', 'XMBLP2', 'XMA2', 'XMA3', 'XMA7', 'XMA9',
                            'XMA15', 'XMB2', 'XMB3', 'XMB7', 'XMB9', 'XMB15']),
     ('n', None, ['XZERON'], ['XMSP']),
@@ -498,23 +490,6 @@ def build_row(drawing, kind, well, centre, left, axis):
     return placed
 
 
-def trim_row(drawing, centres):
-    """Trim capacitors, each between two column exits of the first C_DAC column of its side."""
-    placed = []
-    for name, (top, bottom, w, l) in CAPS.items():
-        group = {('tp', 'fp'): 'CDACP', ('tn', 'fn'): 'CDACN'}.get((top, bottom))
-        if group is None or (w, l) == (UNIT, UNIT):
-            continue
-        e = cap_element(drawing, name)
-        x = centres[group][0] if group == 'CDACP' else centres[group][-1]
-        middle = (e.x0 + e.x1) / 2
-        if group == 'CDACP':
-            placed.append(Placed(e, db.DTrans(db.DVector(x - middle, 0))))
-        else:
-            placed.append(Placed(e, db.DTrans(db.DTrans.M90, db.DVector(x + middle, 0))))
-    return placed
-
-
 def build_array(drawing, axis):
     """Unit array with its dummy ring; returns (placed pins, extent) with y = 0 at the ring's bottom."""
     pitch = PLATE + UNIT_GAP
@@ -640,15 +615,11 @@ def main(path):
     # capacitor array at the bottom
     array_pins, array_box, centres = build_array(drawing, axis)
 
-    # rows above it; the array columns run up through the switch rows and the trim row
+    # rows above it; the array columns run up through the switch rows
     rows = []
     for kind, well, centre, left in ROWS:
         rows.append((kind, well, build_row(drawing, kind, well, centre, left, axis)))
     through = 2
-    trims = trim_row(drawing, centres)
-    if trims:
-        rows.insert(2, ('c', None, trims))
-        through = 3
 
     # channel parts: (k, 'lower') takes the pins leaving row k - 1 upward, (k, 'upper') those
     # leaving row k downward; k = 0 lies between the array and the first row, 'bottom' below the array

@@ -91,7 +91,6 @@ module nonoverlap (
   input  logic rst_req,     input  logic rst_late_n,
   input  logic az_late_n,   input  logic az_soon_n,
   input  logic zero_late_n, input  logic zero_soon_n,
-  input  logic join_late_n, input  logic join_soon_n,
   input  logic clr_late_n,  input  logic clr_soon_n,
   input  logic shr_req,     input  logic shr_late_n,  input  logic shr_soon_n,
   input  logic str_req,     input  logic str_late_n,
@@ -109,8 +108,6 @@ module nonoverlap (
   output logic az_gate_n,
   output logic zero_gate,
   output logic zero_gate_n,
-  output logic join_gate,
-  output logic join_gate_n,
   output logic clr_gate,
   output logic clr_gate_n,
   output logic shr_gate,
@@ -129,7 +126,6 @@ module nonoverlap (
   gap_pair smp_pair  (.late_n(smp_late_n),  .soon_n(smp_soon_n),  .phase(smp_gate),  .phase_n(smp_gate_n));
   gap_pair az_pair   (.late_n(az_late_n),   .soon_n(az_soon_n),   .phase(az_gate),   .phase_n(az_gate_n));
   gap_pair zero_pair (.late_n(zero_late_n), .soon_n(zero_soon_n), .phase(zero_gate), .phase_n(zero_gate_n));
-  gap_pair join_pair (.late_n(join_late_n), .soon_n(join_soon_n), .phase(join_gate), .phase_n(join_gate_n));
   gap_pair clr_pair  (.late_n(clr_late_n),  .soon_n(clr_soon_n),  .phase(clr_gate),  .phase_n(clr_gate_n));
   gap_pair cma_pair  (.late_n(cma_late_n),  .soon_n(cma_soon_n),  .phase(cma_gate),  .phase_n(cma_gate_n));
   gap_pair cmb_pair  (.late_n(cmb_late_n),  .soon_n(cmb_soon_n),  .phase(cmb_gate),  .phase_n(cmb_gate_n));

@@ -10,7 +10,6 @@ module sequencer (
   output logic       rst,
   output logic       az,
   output logic       zero,
-  output logic       join_req,  // join is a keyword
   output logic       clr,
   output logic       shr,
   output logic       str,
@@ -99,7 +98,6 @@ module sequencer (
       rst      <= 1'b0;
       az       <= 1'b0;
       zero     <= 1'b0;
-      join_req <= 1'b0;
       clr      <= 1'b0;
       shr      <= 1'b0;
       str      <= 1'b0;
@@ -116,12 +114,11 @@ module sequencer (
       rst      <= in_sample;
       az       <= next_cycle == 5'd1 || next_cycle == 5'd2;
       zero     <= next_cycle == 5'd0 || next_cycle == 5'd3;
-      join_req <= next_cycle == 5'd4;
       clr      <= next_cycle == 5'd5;
       shr      <= is_share;
       str      <= next_cycle == 5'd4 || (is_transfer && !transfer_bit);
       crs      <= is_transfer && transfer_bit;
-      avc      <= is_transfer;
+      avc      <= next_cycle == 5'd4 || is_transfer;
       cma      <= !next_cycle[0];
       cmb      <= next_cycle[0];
       pre      <= is_bit_cycle;

@@ -2,10 +2,10 @@
 
 module sequencer_cosim (
   input  logic [2:0]  in_vec,   // clk rst_n decision
-  output logic [25:0] out_vec   // requests, strobe, code[8:0], valid
+  output logic [24:0] out_vec   // requests, strobe, code[8:0], valid
 );
 
-  logic       smp, bjn, bot, rst, az, zero, join_req, clr, shr, str, crs, avc, cma, cmb, pre, strobe;
+  logic       smp, bjn, bot, rst, az, zero, clr, shr, str, crs, avc, cma, cmb, pre, strobe;
   logic [8:0] code;
   logic       valid;
 
@@ -19,7 +19,6 @@ module sequencer_cosim (
     .rst      (rst),
     .az       (az),
     .zero     (zero),
-    .join_req (join_req),
     .clr      (clr),
     .shr      (shr),
     .str      (str),
@@ -34,7 +33,7 @@ module sequencer_cosim (
   );
 
   // d_cosim lists a vector from its most significant bit, so smp is the first output node.
-  assign out_vec = {smp, bjn, bot, rst, az, zero, join_req, clr, shr, str, crs, avc, cma, cmb,
-                    pre, strobe, code, valid};
+  assign out_vec = {smp, bjn, bot, rst, az, zero, clr, shr, str, crs, avc, cma, cmb, pre,
+                    strobe, code, valid};
 
 endmodule

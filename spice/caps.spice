@@ -21,13 +21,6 @@ XCDACN2 tn fn cap_cmim w=12.91u l=12.91u
 XCDACN3 tn fn cap_cmim w=12.91u l=12.91u
 XCDACN4 tn fn cap_cmim w=12.91u l=12.91u
 
-* C_DAC TRIM
-* The input, join and clear gates load each C_IN input plate with about 1 % more than the share and
-* precharge gates load the C_DAC top plate, which narrowed every step. A MIM trim makes up the
-* difference, because dummy gates on the top plate leaked 0.26 to 0.84 nA at 105 C.
-XCTRIMP tp fp cap_cmim w=4.3u l=4.3u $ 28 fF, from the converter's step ratio on the extracted core
-XCTRIMN tn fn cap_cmim w=4.3u l=4.3u $ as XCTRIMP
-
 * C_OUT, 2 pF a side, from each virtual ground to the opposite output
 * bottom plates on the outputs, which the OTA drives
 XCOUTP1 vgp outn cap_cmim w=12.91u l=12.91u

@@ -1,6 +1,6 @@
-.subckt drivers smp_req bjn_req bot_req rst_req az_req zero_req join_req clr_req shr_req str_req crs_req
+.subckt drivers smp_req bjn_req bot_req rst_req az_req zero_req clr_req shr_req str_req crs_req
 + avc_req cma_req cmb_req pre_req strobe_req
-+ smp smpb bjn_e bjnb_e bot_e rst_e az azb zero zerob join joinb clr shr fpl str_e crs_e avc
++ smp smpb bjn_e bjnb_e bot_e rst_e az azb zero zerob clr shr fpl str_e crs_e avc
 + cma cmab cmb cmbb pre preb strobe vdd vss
 
 * RC DELAYS OF THE NON-OVERLAP STAGE
@@ -32,11 +32,6 @@ XZERORL zero_drive zero_late_n vss rhigh w=0.5u l=27u b=0
 XZEROCL zero_late_n vss cap_cmim w=8.165u l=8.165u
 XZERORS zero_drive zero_soon_n vss rhigh w=0.5u l=5u b=0
 XZEROCS zero_soon_n vss cap_cmim w=8.165u l=8.165u
-XJOIND join_drive join_req vdd vss sg13g2_inv_1
-XJOINRL join_drive join_late_n vss rhigh w=0.5u l=27u b=0
-XJOINCL join_late_n vss cap_cmim w=8.165u l=8.165u
-XJOINRS join_drive join_soon_n vss rhigh w=0.5u l=5u b=0
-XJOINCS join_soon_n vss cap_cmim w=8.165u l=8.165u
 XCLRD clr_drive clr_req vdd vss sg13g2_inv_1
 XCLRRL clr_drive clr_late_n vss rhigh w=0.5u l=27u b=0
 XCLRCL clr_late_n vss cap_cmim w=8.165u l=8.165u
@@ -71,10 +66,10 @@ XCMBCS cmb_soon_n vss cap_cmim w=8.165u l=8.165u
 
 * BREAK-BEFORE-MAKE GATES
 XGAP smp_late_n smp_soon_n bjn_req bjn_late_n bot_req bot_late_n rst_req rst_late_n az_late_n az_soon_n
-+ zero_late_n zero_soon_n join_late_n join_soon_n clr_late_n clr_soon_n shr_req shr_late_n shr_soon_n str_req
++ zero_late_n zero_soon_n clr_late_n clr_soon_n shr_req shr_late_n shr_soon_n str_req
 + str_late_n crs_req crs_late_n avc_late_n avc_soon_n cma_late_n cma_soon_n cmb_late_n cmb_soon_n smp_gate
-+ smp_gate_n bjn_early bjn_early_n bot_early rst_early az_gate az_gate_n zero_gate zero_gate_n join_gate
-+ join_gate_n clr_gate clr_gate_n shr_gate shr_early str_early crs_early avc_gate cma_gate cma_gate_n cmb_gate
++ smp_gate_n bjn_early bjn_early_n bot_early rst_early az_gate az_gate_n zero_gate zero_gate_n
++ clr_gate clr_gate_n shr_gate shr_early str_early crs_early avc_gate cma_gate cma_gate_n cmb_gate
 + cmb_gate_n
 + vdd vss nonoverlap
 
@@ -104,11 +99,7 @@ Xzero2 zero zero_1 vdd vss sg13g2_inv_2              $ 30 fF
 Xzerob1 zerob_1 zero_gate_n vdd vss sg13g2_inv_1
 Xzerob2 zerob zerob_1 vdd vss sg13g2_inv_2
 
-* INPUT TRANSFER AND CLEAR
-Xjoin1 join_1 join_gate vdd vss sg13g2_inv_1
-Xjoin2 join join_1 vdd vss sg13g2_inv_4              $ 80 fF of long-device TG gates
-Xjoinb1 joinb_1 join_gate_n vdd vss sg13g2_inv_1
-Xjoinb2 joinb joinb_1 vdd vss sg13g2_inv_4
+* CLEAR
 Xclr1 clr_1 clr_gate vdd vss sg13g2_inv_1
 Xclr2 clr clr_1 vdd vss sg13g2_inv_4                 $ 80 fF
 
@@ -154,8 +145,6 @@ CWaz az vss 5f                                       $ wire estimate
 CWazb azb vss 5f                                     $ wire estimate
 CWzero zero vss 5f                                   $ wire estimate
 CWzerob zerob vss 5f                                 $ wire estimate
-CWjoin join vss 5f                                   $ wire estimate
-CWjoinb joinb vss 5f                                 $ wire estimate
 CWclr clr vss 5f                                     $ wire estimate
 CWshr shr vss 5f                                     $ wire estimate
 CWfpl fpl vss 5f                                     $ wire estimate

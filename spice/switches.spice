@@ -1,5 +1,5 @@
 .subckt switches vinp vinn vcmi vrefp vrefn ap an bp bn tp tn fp fn vgp vgn outp outn
-+ smp smpb bjn_e bjnb_e bot_e rst_e zero zerob join joinb clr shr fpl str_e crs_e avc vdd vss
++ smp smpb bjn_e bjnb_e bot_e rst_e zero zerob clr shr fpl str_e crs_e avc vdd vss
 
 * INPUT SAMPLING, mid-rail transmission gates
 * The NMOS is short for its high threshold, because an off NMOS leaks into the plate that sits at
@@ -20,12 +20,6 @@ XBJNP bp bjnb_e bn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * clear and share; opened early, so each share is defined at a constant node; 7 kohm at 0.3 V, ss_cold
 XBOTP bp bot_e vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XBOTN bn bot_e vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* INPUT PLATES JOINED FOR THE INPUT TRANSFER
-* The NMOS is short for its high threshold, which leaks less into the plate at 0.17 V at 105 C;
-* 31 kohm worst at ss_cold
-XJOINN ap join an vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XJOINP ap joinb an vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CLEAR, short across each C_IN
 * NMOS alone, because the bottom plate is held at VCMI and is the source; L = 0.13u for the highest
@@ -68,8 +62,9 @@ XSTRN bn str_e vgn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 XCRSP bp crs_e vgn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCRSN bn crs_e vgp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* C_IN INPUT PLATES TO VCMI DURING A TRANSFER
-* VCMI is the source, so L = 0.13u conducts at ss_cold and leaks least at 105 C
+* C_IN INPUT PLATES TO VCMI DURING A TRANSFER, the input transfer too
+* C_IN holds only differential charge after the joined-bottom-plate sample, so the input needs no
+* gate of its own. VCMI is the source, so L = 0.13u conducts at ss_cold and leaks least at 105 C.
 XAVCP ap avc vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XAVCN an avc vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends switches
