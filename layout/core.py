@@ -44,38 +44,54 @@ MOS = {
     'XMZNN': ('n', 'otan', 'az', 'auxn', 'vss', 0.5, 0.5, 1),
     'XMZPN': ('p', 'otan', 'azb', 'auxn', 'vdd', 1, 0.5, 1),
     # cmfb
-    'XMA1': ('p', 'highap', 'cmab', 'vdd', 'vdd', 0.5, 0.13, 1),
-    'XMA2': ('n', 'lowap', 'cma', 'vss', 'vss', 0.5, 0.13, 1),
+    'XMA1': ('p', 'highap', 'cmab', 'vdd', 'vdd', 0.15, 1, 1),
+    'XMA2': ('n', 'lowap', 'cma', 'sinkap', 'vss', 0.5, 0.13, 1),
     'XMA3': ('n', 'bottomap', 'cma', 'vcmfb', 'vss', 0.5, 0.13, 1),
-    'XMA4': ('p', 'highan', 'cmab', 'vdd', 'vdd', 0.5, 0.13, 1),
-    'XMA5': ('n', 'lowan', 'cma', 'vss', 'vss', 0.5, 0.13, 1),
+    'XMA4': ('p', 'highan', 'cmab', 'vdd', 'vdd', 0.15, 1, 1),
+    'XMA5': ('n', 'lowan', 'cma', 'sinkan', 'vss', 0.5, 0.13, 1),
     'XMA6': ('n', 'bottoman', 'cma', 'vcmfb', 'vss', 0.5, 0.13, 1),
-    'XMA7': ('n', 'highap', 'cmb', 'outp', 'vss', 0.5, 0.5, 1),
-    'XMA8': ('p', 'highap', 'cmbb', 'outp', 'vdd', 1, 0.5, 1),
-    'XMA9': ('n', 'lowap', 'cmb', 'outp', 'vss', 0.5, 0.5, 1),
-    'XMA10': ('p', 'lowap', 'cmbb', 'outp', 'vdd', 1, 0.5, 1),
-    'XMA11': ('n', 'highan', 'cmb', 'outn', 'vss', 0.5, 0.5, 1),
-    'XMA12': ('p', 'highan', 'cmbb', 'outn', 'vdd', 1, 0.5, 1),
-    'XMA13': ('n', 'lowan', 'cmb', 'outn', 'vss', 0.5, 0.5, 1),
-    'XMA14': ('p', 'lowan', 'cmbb', 'outn', 'vdd', 1, 0.5, 1),
+    'XMA7': ('n', 'highap', 'cmb', 'outp', 'vss', 0.5, 0.13, 1),
+    'XMA8': ('p', 'highap', 'cmbb', 'outp', 'vdd', 0.5, 0.5, 1),
+    'XMA9': ('n', 'lowap', 'cmb', 'passap', 'vss', 0.5, 0.13, 1),
+    'XMA10': ('p', 'lowap', 'cmbb', 'outp', 'vdd', 0.5, 0.5, 1),
+    'XMA11': ('n', 'highan', 'cmb', 'outn', 'vss', 0.5, 0.13, 1),
+    'XMA12': ('p', 'highan', 'cmbb', 'outn', 'vdd', 0.5, 0.5, 1),
+    'XMA13': ('n', 'lowan', 'cmb', 'passan', 'vss', 0.5, 0.13, 1),
+    'XMA14': ('p', 'lowan', 'cmbb', 'outn', 'vdd', 0.5, 0.5, 1),
     'XMA15': ('n', 'bottomap', 'cmb', 'cmfb', 'vss', 0.5, 0.13, 1),
     'XMA16': ('n', 'bottoman', 'cmb', 'cmfb', 'vss', 0.5, 0.13, 1),
-    'XMB1': ('p', 'highbp', 'cmbb', 'vdd', 'vdd', 0.5, 0.13, 1),
-    'XMB2': ('n', 'lowbp', 'cmb', 'vss', 'vss', 0.5, 0.13, 1),
+    'XMA17': ('n', 'sinkap', 'cma', 'vss', 'vss', 0.5, 0.13, 1),
+    'XMA18': ('n', 'sinkan', 'cma', 'vss', 'vss', 0.5, 0.13, 1),
+    'XMA19': ('n', 'vdd', 'cmb', 'sinkap', 'vss', 0.15, 0.13, 1),
+    'XMA20': ('n', 'vdd', 'cmb', 'sinkan', 'vss', 0.15, 0.13, 1),
+    'XMA21': ('n', 'passap', 'cmb', 'outp', 'vss', 0.5, 0.13, 1),
+    'XMA22': ('n', 'passan', 'cmb', 'outn', 'vss', 0.5, 0.13, 1),
+    'XMA23': ('n', 'vdd', 'cma', 'passap', 'vss', 0.15, 0.13, 1),
+    'XMA24': ('n', 'vdd', 'cma', 'passan', 'vss', 0.15, 0.13, 1),
+    'XMB1': ('p', 'highbp', 'cmbb', 'vdd', 'vdd', 0.15, 1, 1),
+    'XMB2': ('n', 'lowbp', 'cmb', 'sinkbp', 'vss', 0.5, 0.13, 1),
     'XMB3': ('n', 'bottombp', 'cmb', 'vcmfb', 'vss', 0.5, 0.13, 1),
-    'XMB4': ('p', 'highbn', 'cmbb', 'vdd', 'vdd', 0.5, 0.13, 1),
-    'XMB5': ('n', 'lowbn', 'cmb', 'vss', 'vss', 0.5, 0.13, 1),
+    'XMB4': ('p', 'highbn', 'cmbb', 'vdd', 'vdd', 0.15, 1, 1),
+    'XMB5': ('n', 'lowbn', 'cmb', 'sinkbn', 'vss', 0.5, 0.13, 1),
     'XMB6': ('n', 'bottombn', 'cmb', 'vcmfb', 'vss', 0.5, 0.13, 1),
-    'XMB7': ('n', 'highbp', 'cma', 'outp', 'vss', 0.5, 0.5, 1),
-    'XMB8': ('p', 'highbp', 'cmab', 'outp', 'vdd', 1, 0.5, 1),
-    'XMB9': ('n', 'lowbp', 'cma', 'outp', 'vss', 0.5, 0.5, 1),
-    'XMB10': ('p', 'lowbp', 'cmab', 'outp', 'vdd', 1, 0.5, 1),
-    'XMB11': ('n', 'highbn', 'cma', 'outn', 'vss', 0.5, 0.5, 1),
-    'XMB12': ('p', 'highbn', 'cmab', 'outn', 'vdd', 1, 0.5, 1),
-    'XMB13': ('n', 'lowbn', 'cma', 'outn', 'vss', 0.5, 0.5, 1),
-    'XMB14': ('p', 'lowbn', 'cmab', 'outn', 'vdd', 1, 0.5, 1),
+    'XMB7': ('n', 'highbp', 'cma', 'outp', 'vss', 0.5, 0.13, 1),
+    'XMB8': ('p', 'highbp', 'cmab', 'outp', 'vdd', 0.5, 0.5, 1),
+    'XMB9': ('n', 'lowbp', 'cma', 'passbp', 'vss', 0.5, 0.13, 1),
+    'XMB10': ('p', 'lowbp', 'cmab', 'outp', 'vdd', 0.5, 0.5, 1),
+    'XMB11': ('n', 'highbn', 'cma', 'outn', 'vss', 0.5, 0.13, 1),
+    'XMB12': ('p', 'highbn', 'cmab', 'outn', 'vdd', 0.5, 0.5, 1),
+    'XMB13': ('n', 'lowbn', 'cma', 'passbn', 'vss', 0.5, 0.13, 1),
+    'XMB14': ('p', 'lowbn', 'cmab', 'outn', 'vdd', 0.5, 0.5, 1),
     'XMB15': ('n', 'bottombp', 'cma', 'cmfb', 'vss', 0.5, 0.13, 1),
     'XMB16': ('n', 'bottombn', 'cma', 'cmfb', 'vss', 0.5, 0.13, 1),
+    'XMB17': ('n', 'sinkbp', 'cmb', 'vss', 'vss', 0.5, 0.13, 1),
+    'XMB18': ('n', 'sinkbn', 'cmb', 'vss', 'vss', 0.5, 0.13, 1),
+    'XMB19': ('n', 'vdd', 'cma', 'sinkbp', 'vss', 0.15, 0.13, 1),
+    'XMB20': ('n', 'vdd', 'cma', 'sinkbn', 'vss', 0.15, 0.13, 1),
+    'XMB21': ('n', 'passbp', 'cma', 'outp', 'vss', 0.5, 0.13, 1),
+    'XMB22': ('n', 'passbn', 'cma', 'outn', 'vss', 0.5, 0.13, 1),
+    'XMB23': ('n', 'vdd', 'cmb', 'passbp', 'vss', 0.15, 0.13, 1),
+    'XMB24': ('n', 'vdd', 'cmb', 'passbn', 'vss', 0.15, 0.13, 1),
     # switches
     'XSMPNP': ('n', 'vinp', 'smp', 'ap', 'vss', 1, 0.13, 1),
     'XSMPPP': ('p', 'vinp', 'smpb', 'ap', 'vdd', 4, 0.5, 1),
@@ -187,6 +203,7 @@ XMB2P XMB2N  XMBLP1 XMBLN1  XMBLP2 XMBLN2  XMAP XMAN  XMZNP XMZNN  XMZPP XMZPN
 XCAP1 XCAN1  XCAP2 XCAN2  XCSP XCSN  XCHAP XCHAN  XCLAP XCLAN  XCHBP XCHBN  XCLBP XCLBN
 XMA1 XMA4  XMA2 XMA5  XMA3 XMA6  XMA7 XMA11  XMA8 XMA12  XMA9 XMA13  XMA10 XMA14  XMA15 XMA16
 XMB1 XMB4  XMB2 XMB5  XMB3 XMB6  XMB7 XMB11  XMB8 XMB12  XMB9 XMB13  XMB10 XMB14  XMB15 XMB16
+XMA17 XMA18  XMA19 XMA20  XMA21 XMA22  XMA23 XMA24  XMB17 XMB18  XMB19 XMB20  XMB21 XMB22  XMB23 XMB24
 XSMPNP XSMPNN  XSMPPP XSMPPN  XBOTP XBOTN  XCLRNP XCLRNN  XSHRP XSHRN
 XFPLP XFPLN  XPRETP XPRETN  XPREFP XPREFN  XRSTP XRSTN
 XSTRP XSTRN  XCRSP XCRSN  XAVCP XAVCN'''.split()
@@ -195,7 +212,7 @@ MIRROR = dict(zip(PAIRS[0::2], PAIRS[1::2]))
 MIRROR.update({'XMI2:1': 'XMI2:0', 'XMI1:0': 'XMI1:1'})
 NET_PAIRS = '''ap an  bp bn  tp tn  fp fn  vgp vgn  vinp vinn  otap otan  outp outn  foldp foldn  topp topn
 casp casn  btailp btailn  bdiodep bdioden  auxp auxn  highap highan  lowap lowan  bottomap bottoman
-highbp highbn  lowbp lowbn  bottombp bottombn'''.split()
+highbp highbn  lowbp lowbn  bottombp bottombn  sinkap sinkan  passap passan  sinkbp sinkbn  passbp passbn'''.split()
 NET_MIRROR = dict(zip(NET_PAIRS[0::2], NET_PAIRS[1::2]))
 NET_MIRROR.update(zip(NET_PAIRS[1::2], NET_PAIRS[0::2]))
 
@@ -209,8 +226,9 @@ ROWS = [
      ['XSHRP', 'XPRETP', 'XAVCP', 'XCLRNP', 'XSMPNP', 'XBOTP', 'XSTRP', 'XCRSP', 'XRSTP', 'XFPLP',
       'XPREFP']),
     ('p', 'vdd', ['XBJNP'], ['XSMPPP']),
-    ('n', None, ['XMAT'], ['XMAP', 'XMZNP', 'XMNCP', 'XMBLP1', 'XMBLP2', 'XMA2', 'XMA3', 'XMA7', 'XMA9',
-                           'XMA15', 'XMB2', 'XMB3', 'XMB7', 'XMB9', 'XMB15']),
+    ('n', None, ['XMAT'], ['XMAP', 'XMZNP', 'XMNCP', 'XMBLP1', 'XMBLP2', 'XMA2', 'XMA17', 'XMA19', 'XMA3',
+                           'XMA7', 'XMA9', 'XMA21', 'XMA23', 'XMA15', 'XMB2', 'XMB17', 'XMB19', 'XMB3',
+                           'XMB7', 'XMB9', 'XMB21', 'XMB23', 'XMB15']),
     ('n', None, ['XZERON'], ['XMSP']),
     ('c', None, [], ['XCAP1', 'XCAP2']),
     ('p', 'tail', [], ['XMI2:1', 'XMI1:0']),
