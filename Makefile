@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim corners mc crossings test check clean
+.PHONY: all sim corners mc crossings test check record-signoff results clean
 
 all:
 
@@ -35,10 +35,25 @@ crossings: all
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# Each run's printed summary is kept in build/signoff/NAME.out for make record-signoff.
 check: all test
-	@status=0; $(MAKE) --no-print-directory kit-rules || status=1; \
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; $(MAKE) --no-print-directory kit-rules || status=1; mkdir -p build/signoff; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); rm -f build/signoff/$$name.failed; \
+		{ $(SIGNOFF) run $$config || touch build/signoff/$$name.failed; } | tee build/signoff/$$name.out; \
+		[ ! -e build/signoff/$$name.failed ] || status=1; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# RESULTS FROM A RECORDED RUN
+RECORD_CONFIG ?= vistrel
+RESULTS_RECORD ?= doc/runs/signoff-vistrel.txt
+
+record-signoff:
+	$(PYTHON) scripts/results.py record $(RECORD_CONFIG) -o doc/runs/signoff-$(RECORD_CONFIG).txt
+
+results:
+	$(PYTHON) scripts/results.py table $(RESULTS_RECORD) --readme README.md
 
 clean:
 	rm -rf build

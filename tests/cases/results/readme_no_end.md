@@ -1,0 +1,8 @@
+# Design
+
+Text above the table.
+
+<!-- results: begin -->
+old table
+
+Text below the table.
