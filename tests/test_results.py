@@ -144,5 +144,14 @@ class Record(unittest.TestCase):
         self.assertIsNone(text)
 
 
+class CommittedRecords(unittest.TestCase):
+    def test_every_record_in_doc_runs_reads(self):
+        records = sorted((ROOT / "doc" / "runs").glob("signoff-*.txt"))
+        self.assertTrue(records, "no sign-off record in doc/runs")
+        for record in records:
+            done = run("table", record, "--print")
+            self.assertEqual(done.returncode, 0, f"{record.name}: {done.stderr}")
+
+
 if __name__ == "__main__":
     unittest.main()
