@@ -39,7 +39,9 @@ First review
      - The bottom plates are now joined while sampling (R3-1), so C_IN carries no common-mode
        charge after the transfer. The CLEAR cycle is kept and shorts each C_IN before share 1.
      - settle bench at input common modes of 0.45 and 0.65 V (row ``settling``). The convert
-       bench at the two common-mode limits has not been run.
+       bench ran once at both common-mode limits at ss_cold and ff_hot (``doc/runs/crossings.txt``,
+       5361e01, with the 3.87 um trim) and gave the same codes at both; pending
+       ``input_cm_limits``.
    * - DR3
      - Kit delay cells are zero-delay in d_cosim, so a non-overlap made in RTL has no gap.
      - major
@@ -211,8 +213,9 @@ in ``signoff/pending`` under the key given.
        commit c0c1b19), so the full scale is narrower than +/-0.5 V.
      - major
      - Leakage was cut (FL7) and the share ratio balanced with a MIM trim, which left 1.0044 at
-       tt and 1.0087 at ff_hot. VREFP and VREFN are now 0.255 V apart, which gives 0.987 at tt
-       and ff_hot (convert bench, ``signoff sim``, schematic).
+       tt and 1.0087 at ff_hot. VREFP and VREFN went to 0.255 V apart, which gave 0.987 at tt
+       and ff_hot (convert bench, ``signoff sim``, schematic), and to 0.26 V apart for the drawn
+       core, whose plate wiring takes about 2 % of each step.
      - convert bench, the project's row ``endpoint_gain`` (at most 1) at every corner.
    * - FL4
      - The README had placeholders for its tables.
@@ -233,19 +236,20 @@ in ``signoff/pending`` under the key given.
      - The bias block makes vbnc with a follower (a resistor drop plus a term that rises with
        temperature) and no longer cascodes the PMOS diode; the NMOS cascodes were doubled for the
        booster's headroom. Smallest margin 91, 77 and 84 mV at tt, ss_cold and ff_hot, A0 at
-       1 kHz 72.2 dB or more (headroom bench, schematic). The loop gain at 100 Hz at ff_hot stays
-       low in the core and is not explained yet.
+       1 kHz 72.2 dB or more (headroom bench, schematic). The loop gain at 100 Hz that stayed low
+       at ff_hot came from the CMFB switches (DC3).
      - headroom bench, the project's row ``device_margin`` (at least 50 mV) at every corner;
-       pending ``ota_headroom`` for the 100 Hz loop gain.
+       loop bench at ff_hot for the 100 Hz loop gain.
    * - FL7
      - The share and input plates leak about 0.58 nA differential at ff_hot, mostly through the
        PMOS share-node dummies.
      - major
      - The dummies are replaced by a MIM trim on each C_DAC, the precharge, clear and VCMI gates
        use L = 0.13u NMOS, and so do the input and join gates, whose L = 0.5u PMOS carries
-       mid-rail. On the extracted core the held C_DAC leaks 3.0 pA and the input plates 71.3 pA
-       at ff_hot. The input plates stay above the budget's 10 pA after three attempts, because
-       the off PMOS leak by GIDL; see doc/failures.rst.
+       mid-rail. On the extracted core at 0d4e738 the held C_DAC leaks 3.4 pA and the input
+       plates -70.9 pA at ff_hot, and -36.5 pA once the join gate is gone (b594edf; ``signoff
+       sim`` hold). The input plates stay above the budget's 10 pA after three attempts, because
+       the off input PMOS leaks by GIDL; see ``doc/failures.rst``.
      - hold bench at every corner, the project's rows ``hold_leakage`` and
        ``input_plate_leakage`` (pending, out of reach).
    * - FL8
@@ -255,8 +259,9 @@ in ``signoff/pending`` under the key given.
        the offset from the code and the residue left on C_OUT, to about +/-0.5 LSB. Bisection
        over conversions does not fit the CI time.
      - row ``offset``: 5.47 mV at tt and 6.57 mV at ss_cold with the schematic core (20 samples
-       each), 1.56 mV at tt with the extracted core (20 samples; ``make mc`` stopped at ss_cold
-       after 10 samples, which gave 1.42 mV); pending ``offset_resolution``.
+       each, ``doc/runs/mismatch.txt``). No run of the extracted core is recorded there; its
+       figures come from the recorded sign-off run in the README. Pending
+       ``offset_resolution``.
    * - FL9
      - The startup bench reads 0 us for an output that never settles.
      - major
@@ -268,8 +273,128 @@ in ``signoff/pending`` under the key given.
    * - FL10
      - Every bench uses an ideal supply.
      - minor
-     - Every bench feeds the supply through 1 ohm and 1 nH with 300 pF of decoupling at the pins
-       (``benches/fixtures/supply.inc`` and ``bias_dc.inc``). With one strobe per preamplifier
-       enable, all 20 mismatch samples of the offset bench at tt ran to the end behind it
-       (1.58 mV, ``signoff sim`` on the core before the output balancing).
-     - every bench; offset bench at tt and ss_cold in CI.
+     - Every transient and AC bench feeds the supply through 1 ohm and 1 nH with 300 pF of
+       decoupling at the pins (``benches/fixtures/supply.inc`` and ``bias_dc.inc``). With one
+       strobe per preamplifier enable, all 20 mismatch samples of the offset bench at tt ran to
+       the end behind it (1.58 mV, ``signoff sim`` on the core before the output balancing). The
+       switches bench keeps an ideal VDD source, because it is a DC bench of the switches alone,
+       whose currents would drop under a microvolt across the pin's 1 ohm.
+     - every bench but the switches bench; offset bench at tt and ss_cold in CI.
+
+Review of the drawn core
+------------------------
+
+The converter with the extracted core was read and run again: the whole CI in a clean clone, a
+transient of precharge and eight shares on the extracted core at three corners, with and without
+single extracted couplings, the hold, share, loop and headroom benches, and the offset deck at two
+tolerances. A later check of the fix for DC1 gave SC1 to SC3. Rows whose fix is still in work
+name the bench and row that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DC1
+     - A transient of precharge and eight shares halves each step by 0.4988 to 0.4972 (ss_cold
+       to ff_hot, extracted core with the trim), while the small-signal share bench reads
+       balanced. Two wiring couplings cause it: tp to ap, whose charge is lost each time ap is
+       reset to VCMI while tp holds, and ap to an, which counts twice in a differential share.
+       The MIM trim balanced one corner only, and a halving of 0.4972 with 3 sigma capacitor
+       mismatch gives an estimated SNDR of 48.9 dB.
+     - critical
+     - The input is transferred through the avc gates and the join gate is gone, the tp and ap
+       stubs are routed apart with a vss shield between them, tp and ap carry the same off
+       devices, and the trim is deleted. A transient halving bench on the extracted core judges
+       the first shares against 0.5 within 0.1 % at every corner, and the model takes its
+       halving from it.
+     - halving bench, the project's row ``halving_error``, at every corner; convert bench; the
+       model's ``sndr``.
+   * - DC2
+     - CI takes about 67 minutes on 8 cores against its 30 minute aim, and every deck runs gear
+       with reltol=1e-4. At reltol=1e-3 the offset deck takes half the CPU time with the same
+       codes and residues within 10 uV.
+     - major
+     - reltol=1e-3 in the decks whose rows work at the LSB level (convert, offset, startup, gap,
+       agree); 1e-4 stays where a row works at the microvolt level (settle, transfer) and where
+       transistor flops run (power), with one A/B run recorded.
+     - CI wall time in the README; ``doc/runs``.
+   * - DC3
+     - The loop gain at 100 Hz fell from 71.2 dB at tt to 62.1 dB at ff_hot. The cause is the
+       CMFB's off switches with 0.66 V across them at 105 C (set A output gates, set B refresh
+       switches), not the held nodes that the pending list blamed.
+     - major
+     - Every NMOS between an output and a rail-held node is a T-switch whose middle node an NMOS
+       on the other phase pulls up, the PMOS refresh switches are 0.15u by 1u, and the
+       output-side NMOS are short, because a long on gate draws tunnelling current. The loop
+       bench on the extracted core reads 71.34 dB at tt and 68.83 dB at ff_hot, with phase
+       margins of 90.7 and 88.6 deg and common-mode margins of 85.2 and 85.5 deg.
+     - loop bench at tt and ff_hot (rows ``phase_margin``, ``cm_phase_margin``).
+   * - DC4
+     - C_OUT is not common-centroid: every C_OUTP unit lies left of the axis and every C_OUTN
+       unit right of it, so a gradient unbalances the two integrator gains. C_IN and C_DAC are
+       ABBA in one direction only.
+     - major
+     - C_OUTP and C_OUTN units interleaved common-centroid about the array's centre.
+     - layout picture (``doc/layout.png``); extracted couplings.
+   * - DC5
+     - About 70 % of the core is routing channels and spines, and the plate wiring (45 to 64 fF a
+       plate) is what moves the halving. Switches at the column exits and the OTA beside the
+       array would roughly halve the area and keep each plate under 15 fF.
+     - minor
+     - Left until the specification's rows stand; the core then gets switches at the column
+       exits and the OTA and CMFB beside the array.
+     - core area in the README.
+   * - DC6
+     - The startup bench printed 0 us at ss with bcs passives, because the output settled during
+       the supply ramp and the bench looks only from t0.
+     - major
+     - Start-up time is counted from the start of the supply ramp, so a real start never reads 0.
+     - startup bench at the crossings (row ``startup``).
+   * - DC7
+     - The README's results cite a CI rehearsal that is not recorded, seven figures disagree
+       between the README, the pending list and this review, FL10 is called done while the
+       switches bench still uses an ideal supply, and several rows' descriptions say schematic
+       where the core is extracted.
+     - major
+     - ``make check`` keeps each run's printed summary, ``make record-signoff`` saves it with the
+       spec table and values into ``doc/runs`` under the commit whose files the run read, and
+       ``make results`` writes the README's results table from that record with a note naming
+       it. The figures here, in ``doc/failures.rst`` and in ``signoff/pending`` now name their
+       runs, and FL10 states the switches bench's ideal source.
+     - ``doc/runs/signoff-*.txt``; ``tests/test_results.py`` under ``make check``; README.
+   * - DC8
+     - ``scripts/coupling.py`` picks its worst value in a way that its tests check in one order
+       only, and no test gives it a garbled deck.
+     - minor
+     - Tests with unequal values in both orders and a garbled deck that must fail.
+     - ``make check``.
+   * - SC1
+     - The capacitor array itself couples tp to ap: the TopMetal1 strips of a C_IN column and the
+       C_DAC column beside it are 2.91 um apart over 28.1 um, about 1.4 fF a pair, so about
+       2.8 fF of tp to ap (0.28 % a share) and 1.4 fF of ap to an remain after the stub shield.
+     - critical
+     - vss TopMetal1 shields between unlike columns and at the axis, which widens those gaps to at
+       least 4.92 um.
+     - halving bench (row ``halving_error``); extracted couplings tp to ap and ap to an printed.
+   * - SC2
+     - Share 1 cannot halve to 0.1 % against the precharge, because tp's capacitance to fixed
+       nodes is charged at VREFP, half a precharge from where tp lands (0.4970 at 12 fF). It
+       scales every later step alike, so it is a gain term; a single halving fitted over shares
+       1 to 5 would put about a code of error into the model.
+     - major
+     - The halving bench judges shares 2 to 6, each against the plate voltage before it, and the
+       model takes share 1's ratio as a term of its own, checked by the endpoint gain.
+     - halving bench (row ``halving_error``); agree bench.
+   * - SC3
+     - Twins that copy the input gate's 4u PMOS onto tp would bring its GIDL (112 to 148 pA at
+       ff_hot) onto the plate that holds charge, against the hold row's 10 pA. Equal leakage on
+       both plates cancels nothing, because tp leaks over two cycles and ap over one.
+     - major
+     - The twins are capacitance only: NMOS with drain and source on the plate, the remaining
+       junction made up in metal, and no gate-off PMOS on tp.
+     - hold bench at ff_hot (row ``hold_leakage``).
