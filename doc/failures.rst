@@ -330,3 +330,59 @@ Steps short of binary on the drawn core
    5.4 um gave 0.86, 1.13, 1.10 and 0.97 LSB at tt, and 4.9 um halves each step exactly (0.5000),
    but its trim tab fails TM1.a. The trim is 4.3 um (step ratio 0.4985), which converts with
    1.13, 0.53 and 1.66 LSB at tt, ss_cold and ff_hot (``signoff sim`` convert, extracted core).
+
+Halving of the drawn core
+-------------------------
+
+Share bench blind to the held plate's couplings
+   With the C_DAC trim removed, the share bench on the extracted core read the top and input
+   plates within 2 %, but the halving bench (eight shares into an emptied C_IN, gates driven with
+   the drivers' edges) read a step ratio of 0.4921 at tt, 0.4927 at ss_cold and 0.4913 at ff_hot.
+   The share bench measures each plate against everything but the other plate, while 4.33 fF from
+   tp to ap moves the held plate each time ap is reset to VCMI, and 2.21 fF from ap to an counts
+   twice in a differential share. Removing these two couplings from the extracted netlist moved the
+   ratio by 0.0029; removing all plate wiring left 0.4991, the device junctions. The halving bench
+   is now the measure (row ``halving_error``).
+
+Top plates coupled through the array's top metal
+   The top plates are TopMetal1 strips 2.9 um apart, and a C_IN column stood beside a C_DAC column
+   twice a side and beside the other C_IN column at the axis. Every gap now holds a vss TopMetal1
+   shield (the plates 3.5 um apart), and one runs between the C_OUT and share rows: tp-ap went from
+   4.33 to 1.56 fF and ap-an from 2.21 to 0.44 fF. The rest came from the C_IN column next to the
+   axis, which rose on Metal4 over the share gate's stubs, and from a C_DAC exit facing a C_IN exit:
+   the four columns next to the axis now leave the other way round, and tp-ap is 0.21 fF, ap-an 0.
+
+Input plate's long second trunk
+   Every column of a plate rose to every channel with a pin of the net, so ap had a 53 um trunk
+   between vss shields in channel 2 for the one input PMOS there, and ap carried 61 fF of wiring
+   against 45 fF on tp. A later channel is now reached only by the column nearest its pins
+   (ap 51.6 fF). The top plate's remaining deficit is made up by its channel-1 trunk running on
+   between its shields (``TRIM`` in ``layout/core.py``, 0.18 fF per um).
+
+Held top plate leaked into VREFN
+   With the capacitances twinned, the step ratio at ff_hot still rose from share to share (0.4934
+   at share 2 to 0.4968 at share 8), as a constant differential drift of about 12 uV a share does
+   against halved steps. The off precharge gate of tn has its source at VREFN, 0.13 V below the
+   plate in the late shares, and leaked 15 pA at 1u (tp's gate, whose source is the plate, 0.3 pA).
+   A leakage twin from tp to VREFN cancelled the drift but would have put 15 pA on the held charge
+   at the first share's levels, against the 10 pA of ``hold_leakage``; the top-plate precharge
+   gates went to 0.3u (5 pA, 51 kohm at ss_cold), and the drift over shares 2 to 6 is 0.027 %.
+
+Output exits facing the other virtual ground
+   With C_OUTP and C_OUTN interleaved by columns, the exits of a virtual ground faced the opposite
+   output's four times on one side and twice on the other (vgp-outp 1.56 fF against vgn-outn
+   1.20 fF). The C_OUTN columns now leave the other way round, so virtual-ground exits face each
+   other, and the bottom tracks are mirrored in length and crossed by every column.
+
+A shield that the halving row could not see
+   The first planted fault, the share gate's input-plate stub without its jog and vss stub, read
+   0.077, 0.063 and 0.094 % at tt, ss_cold and ff_hot, under the 0.1 % row, because the two stubs
+   ran side by side for only 5 um and the vss stub, placed beside the input-plate stub, gave ap
+   1 fF more vss than it gave tp. The ap track now lies one shield below the tp track, so the stubs
+   run 9 um, and the vss stub stands halfway between them: the fault reads 0.157, 0.136 and
+   0.181 % and is caught.
+
+VCMI kicked by the bench's floating plates
+   The first halving deck left the C_IN plates floating through the precharge and cleared them in
+   cycle 4, which pushed VCMI 26 mV up for microseconds. The input and bottom plates now sit at VCMI
+   from the operating point, as the converter's input transfer leaves them.

@@ -91,9 +91,15 @@ MOS = {
     'XSHRN': ('n', 'tn', 'shr', 'an', 'vss', 0.3, 0.13, 1),
     'XFPLP': ('n', 'fp', 'fpl', 'vcmi', 'vss', 0.5, 0.13, 1),
     'XFPLN': ('n', 'fn', 'fpl', 'vcmi', 'vss', 0.5, 0.13, 1),
-    'XPRETP': ('n', 'tp', 'rst_e', 'vrefp', 'vss', 1, 0.13, 1),
+    # the top-plate precharge gates are drawn with drain and source exchanged, so that the top plate
+    # faces its twins and the share gate in the row
+    'XPRETP': ('n', 'vrefp', 'rst_e', 'tp', 'vss', 0.3, 0.13, 1),
     'XPREFP': ('n', 'fp', 'rst_e', 'vrefn', 'vss', 1, 0.13, 1),
-    'XPRETN': ('n', 'tn', 'rst_e', 'vrefn', 'vss', 1, 0.13, 1),
+    'XPRETN': ('n', 'vrefn', 'rst_e', 'tn', 'vss', 0.3, 0.13, 1),
+    'XTWNP': ('n', 'tp', 'vss', 'tp', 'vss', 1.1, 0.13, 1),
+    'XTWNN': ('n', 'tn', 'vss', 'tn', 'vss', 1.1, 0.13, 1),
+    'XTWPP': ('n', 'tp', 'vss', 'tp', 'vss', 1.44, 0.13, 1),
+    'XTWPN': ('n', 'tn', 'vss', 'tn', 'vss', 1.44, 0.13, 1),
     'XPREFN': ('n', 'fn', 'rst_e', 'vrefp', 'vss', 1, 0.13, 1),
     'XRSTP': ('n', 'vgp', 'rst_e', 'vcmi', 'vss', 0.5, 0.13, 1),
     'XRSTN': ('n', 'vgn', 'rst_e', 'vcmi', 'vss', 0.5, 0.13, 1),
@@ -166,9 +172,26 @@ CAPS = {
 # (1.2 fF of wiring cost 10 dB at tt), so these stubs never run side by side.
 DOWNWARD = {'XMZNP': 'auxp', 'XMZPP': 'auxp', 'XMZNN': 'auxn', 'XMZPN': 'auxn'}
 
+# The share gate's input-plate stub jogs outward on Metal1, and a vss stub runs up between it and
+# the top-plate stub, because the held top plate must not couple to the plate reset every cycle.
+SHIELDED = {'XSHRP': 'ap', 'XSHRN': 'an'}
+JOG = 0.95
+
+# Track order of a channel where it is not alphabetical. In channel 1 the input plate's track lies
+# one vss shield below the top plate's, so that the share gate's two stubs rise side by side all
+# the way, with the vss stub between them.
+TRACK_ORDER = {(1, 'lower'): ['bn', 'bp', 'fn', 'fp', 'an', 'ap', 'tn', 'tp']}
+
+# METAL TRIM, um of trunk beyond the outermost pin, between the trunk's vss shields (and its twin's
+# mirrored): the top plate's wiring made up to the input plate's, 0.18 fF per um, sized with the
+# halving bench on the extracted core
+TRIM = {((1, 'lower'), 'tp'): 42.5}
+
 # Tracks below the array and where its outer spines arrive in channel 0. Each virtual ground
-# runs beside the output that its C_OUT already ties it to.
-BOTTOM_TRACKS = [['vgp', 'vgn'], ['outn', 'outp']]
+# runs beside the output that its C_OUT already ties it to; with C_OUT interleaved, each net spans
+# the array and has a track of its own, and its outer spine stands on the side of its half.
+BOTTOM_TRACKS = [['outn'], ['vgp'], ['vgn'], ['outp']]
+OUTER_LEFT = ['outn', 'vgp']
 ARRAY_TRACKS = [['vgp', 'vgn'], ['shield'], ['outn'], ['outp'], ['shield']]
 
 # nets that hold charge while floating
@@ -188,7 +211,7 @@ XCAP1 XCAN1  XCAP2 XCAN2  XCSP XCSN  XCHAP XCHAN  XCLAP XCLAN  XCHBP XCHBN  XCLB
 XMA1 XMA4  XMA2 XMA5  XMA3 XMA6  XMA7 XMA11  XMA8 XMA12  XMA9 XMA13  XMA10 XMA14  XMA15 XMA16
 XMB1 XMB4  XMB2 XMB5  XMB3 XMB6  XMB7 XMB11  XMB8 XMB12  XMB9 XMB13  XMB10 XMB14  XMB15 XMB16
 XSMPNP XSMPNN  XSMPPP XSMPPN  XBOTP XBOTN  XCLRNP XCLRNN  XSHRP XSHRN
-XFPLP XFPLN  XPRETP XPRETN  XPREFP XPREFN  XRSTP XRSTN
+XFPLP XFPLN  XPRETP XPRETN  XPREFP XPREFN  XRSTP XRSTN  XTWNP XTWNN  XTWPP XTWPN
 XSTRP XSTRN  XCRSP XCRSN  XAVCP XAVCN'''.split()
 MIRROR = dict(zip(PAIRS[0::2], PAIRS[1::2]))
 # the input pair is common-centroid, A B B A, so each half mirrors a finger of the same device
@@ -206,8 +229,8 @@ RIGHT_OF_CENTRE = set()
 # (kind, well net, centre devices, left-half devices from the centre outward)
 ROWS = [
     ('n', None, ['XBJNN'],
-     ['XSHRP', 'XPRETP', 'XAVCP', 'XCLRNP', 'XSMPNP', 'XBOTP', 'XSTRP', 'XCRSP', 'XRSTP', 'XFPLP',
-      'XPREFP']),
+     ['XPRETP', 'XTWNP', 'XTWPP', 'XSHRP', 'XAVCP', 'XCLRNP', 'XSMPNP', 'XBOTP', 'XSTRP', 'XCRSP',
+      'XRSTP', 'XFPLP', 'XPREFP']),
     ('p', 'vdd', ['XBJNP'], ['XSMPPP']),
     ('n', None, ['XMAT'], ['XMAP', 'XMZNP', 'XMNCP', 'XMBLP1', 'XMBLP2', 'XMA2', 'XMA3', 'XMA7', 'XMA9',
                            'XMA15', 'XMB2', 'XMB3', 'XMB7', 'XMB9', 'XMB15']),
@@ -222,7 +245,15 @@ ROWS = [
 # CAPACITOR ARRAY
 # Columns from the left; C_IN and C_DAC sit on the two rows next to the switches, C_OUT below them.
 SHARE_COLUMNS = ['CINP', 'CDACP', 'CDACP', 'CINP', 'CINN', 'CDACN', 'CDACN', 'CINN']
-OUT_COLUMNS = ['COUTP'] * 4 + ['COUTN'] * 4
+# The C_IN columns beside the axis leave with their bottom plates toward it, so that ap and an
+# rise far apart, beside the bottom-plate join, and the C_DAC columns beside them the other way
+# round too, so that no top-plate exit faces an input-plate exit.
+SHARE_FLIPPED = {2, 3, 4, 5}
+# C_OUTP and C_OUTN interleaved about the centre (common centroid), each mirror-symmetric
+OUT_COLUMNS = ['COUTP', 'COUTN', 'COUTP', 'COUTN', 'COUTN', 'COUTP', 'COUTN', 'COUTP']
+# The C_OUTN columns leave the other way round, so that each exit of a virtual ground faces the
+# other virtual ground's, and no output exit faces the opposite virtual ground's.
+OUT_FLIPPED = {1, 3, 4, 6}
 ARRAY_ROWS = 2  # units per column in each half
 
 # GEOMETRY, um
@@ -234,7 +265,8 @@ STUB = 0.22        # Metal2 stub width
 SPINE = 0.4        # Metal4 spine width
 SPINE_PITCH = 1.2
 PLATE = UNIT + 1.2  # Metal5 plate of a unit
-UNIT_GAP = 1.4     # between plates in the array
+UNIT_GAP = 3.5     # between plates in the array, room for a TopMetal1 shield at 1.64 um from the plates
+TM1_SHIELD = 1.64  # vss TopMetal1 shield between columns and between C_OUT and the share rows
 EXIT_GAP = 4.6     # between the active units and the dummy ring, where the columns leave
 
 LAYERS = {
@@ -331,7 +363,19 @@ def mos_element(drawing, name):
     finger = w / ng
     for k, x in enumerate(stripes):
         net = source if k % 2 == 0 else drain
-        if net == DOWNWARD.get(name):
+        if net == SHIELDED.get(name):
+            # away from the other stripe, with the vss stub halfway between the two stubs, as far
+            # from either; no Via1 under the shield
+            other = max(stripes) if x < max(stripes) else min(stripes)
+            side = -1 if x < other else 1
+            y = finger - 0.145 if finger >= 0.29 else finger / 2
+            jx = x + side * JOG
+            element.extra += [('Metal1', min(x - 0.08, jx - 0.105), y - 0.145,
+                               max(x + 0.08, jx + 0.105), y + 0.145)]
+            element.pins.append((net, jx, y, 'up', 'Metal2'))
+            element.vias.append(('v1', jx, y))
+            element.pins.append(('vss', (jx + other) / 2, y, 'up', 'Metal2'))
+        elif net == DOWNWARD.get(name):
             y = 0.145
             element.pins.append((net, x, y, 'down', 'Metal2'))
             element.vias.append(('v1', x, y))
@@ -550,6 +594,18 @@ def build_array(drawing, axis):
                     drawing.box('Metal5', x, y + PLATE, x + PLATE, y + PLATE + gap)
                 drawing.box('TopMetal1', bx0, by0, bx1, by1)
                 drawing.square('TopVia1', vx, vy, 0.21)
+    # vss TopMetal1 shields in every gap between columns, from ring to ring, and across the gap
+    # between the C_OUT rows and the share rows. The top plates are TopMetal1 strips, and side by
+    # side they coupled the held C_DAC plate to the C_IN plate reset every cycle, and ap to an at
+    # the axis; every column sees the same shield at the same distance, so the units stay alike.
+    for c in range(total_columns - 1):
+        gx = column_x(c) + PLATE + UNIT_GAP / 2
+        drawing.box('TopMetal1', gx - TM1_SHIELD / 2, rows_y[0] + PLATE / 2 - 1.0,
+                    gx + TM1_SHIELD / 2, rows_y[-1] + PLATE / 2 + 1.0)
+    gy = rows_y[ARRAY_ROWS] + PLATE + UNIT_GAP / 2
+    drawing.box('TopMetal1', column_x(0) + PLATE / 2 - 1.0, gy - TM1_SHIELD / 2,
+                column_x(total_columns - 1) + PLATE / 2 + 1.0, gy + TM1_SHIELD / 2)
+
     # one tie on each side, because the tie's column runs beside the outer C_IN column
     tie_y = rows_y[-1] + PLATE / 2 + 3.0
     for tie_x in (column_x(0) + PLATE + UNIT_GAP / 2, 2 * axis - column_x(0) - PLATE - UNIT_GAP / 2):
@@ -588,9 +644,9 @@ def build_array(drawing, axis):
         pins.append((top_net, far, edge + sign * 1.6, 'up' if upward else 'down', 'Metal4'))
 
     for c, group in enumerate(SHARE_COLUMNS):
-        column(c, group, 1 + ARRAY_ROWS, True, c >= columns // 2)
+        column(c, group, 1 + ARRAY_ROWS, True, (c >= columns // 2) != (c in SHARE_FLIPPED))
     for c, group in enumerate(OUT_COLUMNS):
-        column(c, group, 1, False, c >= columns // 2)
+        column(c, group, 1, False, (c >= columns // 2) != (c in OUT_FLIPPED))
     left = [name for names in units.values() for name in names]
     if left:
         raise SystemExit(f'no place in the array for {" ".join(left)}')
@@ -631,13 +687,25 @@ def main(path):
                 parts.setdefault(key, {}).setdefault(net, []).append(x)
 
     # columns leaving the array upward run through the switch rows to their trunks there
+    # Every column of a net reaches its first channel; a later channel only the column nearest to
+    # the pins there, so that a plate's trunk in that channel stays short.
     reach = [(k + 1, 'lower') for k in range(through)]
+    ups = {}
+    for net, x, y, direction, layer in array_pins:
+        if direction == 'up':
+            ups.setdefault(net, []).append(x)
+    nearest = {}
+    for net, xs in ups.items():
+        for c in [c for c in reach if net in parts.get(c, {})][1:]:
+            centre = sum(parts[c][net]) / len(parts[c][net])
+            nearest[(net, c)] = min(xs, key=lambda x: abs(x - centre))
     passes = []
     for net, x, y, direction, layer in array_pins:
         if direction == 'down':
             parts.setdefault('bottom', {}).setdefault(net, []).append(x)
             continue
         hits = [c for c in reach if net in parts.get(c, {})] or reach[:1]
+        hits = hits[:1] + [c for c in hits[1:] if nearest[(net, c)] == x]
         for c in hits:
             parts.setdefault(c, {}).setdefault(net, []).append(x)
         passes.append((net, x, y, hits))
@@ -648,7 +716,7 @@ def main(path):
     if unplanned:
         raise SystemExit(f'no track below the array for {" ".join(sorted(unplanned))}')
     outer = {}
-    left_nets = sorted(n for n in bottom if sum(bottom[n]) / len(bottom[n]) < axis)
+    left_nets = [n for n in OUTER_LEFT if n in bottom]
     for i, n in enumerate(left_nets):
         outer[n] = array_box[0] - 2.0 - i * SPINE_PITCH
     for n in bottom:
@@ -674,7 +742,8 @@ def main(path):
                       if set(group) & (set(part) | {'shield'})]
             return [[f'shield{next(count)}'] if g == ['shield'] else g for g in groups]
         order, done = [], set()
-        for net in sorted(part):
+        first = TRACK_ORDER.get(key, [])
+        for net in sorted(part, key=lambda n: (first.index(n) if n in first else len(first), n)):
             if net in done:
                 continue
             twin = NET_MIRROR.get(net)
@@ -781,11 +850,13 @@ def main(path):
                     drawing.box('Metal2', mirror - STUB / 2, min(ys) - 0.145, mirror + STUB / 2, max(ys) + 0.145)
                     drawing.via('Via2', mirror, ty, None, None)
 
-    # array columns on Metal4
+    # array columns on Metal4; below the array each runs down past every track, so that the
+    # interleaved C_OUT nets each cross all the others
+    deepest = min(ty for (key, net), ty in trunk_y.items() if key == 'bottom')
     for net, x, y, direction, layer in array_pins:
         if direction == 'down':
             ty = trunk_y[('bottom', net)]
-            drawing.box('Metal4', x - 0.2, ty - 0.2, x + 0.2, y + 0.2)
+            drawing.box('Metal4', x - 0.2, deepest - 0.2, x + 0.2, y + 0.2)
             drawing.via('Via3', x, ty, None, None)
     for net, x, y, hits in passes:
         ys = [trunk_y[(c, net)] for c in hits]
@@ -860,7 +931,8 @@ def main(path):
             net = 'vss'
             span = list(spine_x['vss'])
         elif key == 'bottom':
-            span = parts[key][net]
+            # as far as the mirror image of the twin's, so that the pair is symmetric
+            span = parts[key][net] + [2 * axis - x for x in parts[key].get(twin, [])]
         else:
             span = parts[key][net] + spine_x.get(net, [])
             # a trunk also covers the mirror image of its twin's, so that the pair, or a net
@@ -875,6 +947,12 @@ def main(path):
                 x1 = max(span) + 0.145
             elif min(span) > axis:
                 x0 = min(span) - 0.145
+        # metal trim: the trunk runs on outward between its vss shields
+        trim = TRIM.get((key, net)) or TRIM.get((key, twin), 0.0)
+        if trim and max(span) < axis:
+            x0 -= trim
+        elif trim and min(span) > axis:
+            x1 += trim
         drawing.box('Metal3', x0, ty - TRUNK / 2, x1, ty + TRUNK / 2)
         for sx in spine_x.get(net, []) if key != 'bottom' else []:
             drawing.via('Via3', sx, ty, None, None)

@@ -39,11 +39,29 @@ XFPLN fn fpl vcmi vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 
 * C_DAC PRECHARGE, +VREF across C_DACP and -VREF across C_DACN
 * L = 0.13u for the highest threshold: a longer device leaks 5 times more from the held top plate at
-* 105 C, and 32 kohm at ss_cold still precharges 1 pF within a cycle; one size for all four
-XPRETP tp rst_e vrefp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 105 C. The top-plate gates are narrow, because the off gate of tn leaks into VREFN, 0.13 V below
+* the plate in the late shares (15 pA at 1u, ff_hot), which the held differential keeps as an offset
+* that grows against each halved step; at 0.3u, 51 kohm at ss_cold still precharges 1 pF within a
+* cycle, and the far-plate gates, whose charge each share resets, stay at 1u.
+XPRETP tp rst_e vrefp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPREFP fp rst_e vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPRETN tn rst_e vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPRETN tn rst_e vrefn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPREFN fn rst_e vrefp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* C_DAC TOP-PLATE TWINS, capacitance only
+* Each share halves exactly only if the held top plate and the input plate it shares into carry the
+* same capacitance. Both carry the share gate; the input plate also carries the input, VCMI and
+* clear NMOS (2.5 um of drain junction) and the input PMOS, the top plate the 0.3u precharge gate.
+* The twins have drain and source on the top plate, so no channel ever conducts, and their gate on
+* vss, so no phase edge couples through the gate overlap while the plate holds; an off PMOS is not
+* used, because its GIDL would leak into the held plate. Wiring differences are made up in metal.
+* 1.1u: two 1.1u junctions and 2.2 um of gate overlap, with the precharge gate the input plate's three NMOS
+XTWNP tp vss tp vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+XTWNN tn vss tn vss sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+* 1.44u: 2.74 fF at 0.3 V, as the drain of the 4u input PMOS at tt (2.77 against 2.86 at ss_cold,
+* 2.72 against 2.64 at ff_hot)
+XTWPP tp vss tp vss sg13_lv_nmos w=1.44u l=0.13u ng=1 as=0.49p ad=0.49p ps=3.56u pd=3.56u
+XTWPN tn vss tn vss sg13_lv_nmos w=1.44u l=0.13u ng=1 as=0.49p ad=0.49p ps=3.56u pd=3.56u
 
 * OTA INPUTS TO VCMI, auto-zero and C_OUT reset
 * small, so the pedestal left on C_OUT when it opens is mostly common mode
