@@ -54,10 +54,10 @@ bottom plates open first and each sample or share is defined at a constant node.
      - with ``shr``, opening before it
    * - ``cma``, ``cmab``
      - CMFB capacitor set A refreshed, set B on the outputs
-     - even cycles
+     - even cycles, and 0 to 4, so that no set swaps during the auto-zero
    * - ``cmb``, ``cmbb``
      - CMFB set B refreshed, set A on the outputs
-     - odd cycles
+     - odd cycles from 5
    * - ``pre``, ``preb``
      - comparator preamplifier enabled
      - 5, and 8 to 22, even

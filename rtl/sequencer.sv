@@ -89,6 +89,12 @@ module sequencer (
   assign is_bit_cycle = next_cycle == FIRST_BIT_CYCLE
                         || (!next_cycle[0] && next_cycle >= 5'd8 && next_cycle <= CODE_CYCLE);
 
+  // The CMFB sets alternate every cycle, except that set A stays refreshed from cycle 24 to the
+  // input transfer. Each swap kicks the outputs, and the auto-zero loop takes about 500 ns at
+  // ss_cold to recover, so a swap inside the auto-zero left its mismatch on the storage.
+  logic cmfb_set_a;
+  assign cmfb_set_a = !next_cycle[0] || next_cycle <= 5'd4;
+
   // Every request is a flop loaded with the decode of the coming cycle.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -119,8 +125,8 @@ module sequencer (
       str      <= next_cycle == 5'd4 || (is_transfer && !transfer_bit);
       crs      <= is_transfer && transfer_bit;
       avc      <= next_cycle == 5'd4 || is_transfer;
-      cma      <= !next_cycle[0];
-      cmb      <= next_cycle[0];
+      cma      <= cmfb_set_a;
+      cmb      <= !cmfb_set_a;
       pre      <= is_bit_cycle;
       valid    <= next_cycle == VALID_CYCLE;
     end
