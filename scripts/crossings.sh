@@ -17,6 +17,7 @@ crossings() {
 }
 
 pids=()
+crossings halving & pids+=($!)
 crossings loop & pids+=($!)
 crossings settle & pids+=($!)
 crossings gap & pids+=($!)
