@@ -36,8 +36,12 @@ VINN vinn_source 0 pwl(0 0 1u {vcm-lv1/2} {tin2} {vcm-lv1/2} {tin2+10n} {vcm-lv2
 .meas tran code_6 find v(code) at={t0+6*conv+24.5*cycle}
 
 .control
-save v(code) v(xadc.vcmi) v(decision)
+* Rows at the LSB level, so the configuration's reltol of 1e-4 is relaxed for this deck
+option reltol=1e-3
+echo "reltol = $reltol"
+save v(code) v(xadc.vcmi)
 tran 2n $&tend 0 20n
+rusage tranpoints accept rejected traniter trantime
 echo "level_1 = $&lv1"
 echo "level_2 = $&lv2"
 echo "level_3 = $&lv3"

@@ -11,10 +11,14 @@ VINP vinp_source 0 pwl(0 0 1u 0.6)
 VINN vinn_source 0 pwl(0 0 1u 0.5)
 
 .control
+* The gap row reads nanoseconds, so the configuration's reltol of 1e-4 is relaxed for this deck
+option reltol=1e-3
+echo "reltol = $reltol"
 save v(vdd) v(xadc.smp) v(xadc.smpb) v(xadc.bjn_e) v(xadc.bjnb_e) v(xadc.bot_e) v(xadc.rst_e)
 + v(xadc.az) v(xadc.azb) v(xadc.zero) v(xadc.zerob) v(xadc.clr)
 + v(xadc.shr) v(xadc.fpl) v(xadc.str_e) v(xadc.crs_e) v(xadc.avc) v(xadc.cma) v(xadc.cmab) v(xadc.cmb) v(xadc.cmbb)
 tran 1n $&tend 0 20n
+rusage tranpoints accept rejected traniter trantime
 
 * KINDS: 0 on when high, 1 on when low, 2 early copy on when high, 3 early copy on when low
 set names = ( smp az zero clr shr avc cma cmb smpb azb zerob cmab cmbb bjn_e bot_e rst_e fpl str_e crs_e bjnb_e )

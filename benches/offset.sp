@@ -32,8 +32,12 @@ VINN vinn_source 0 pwl(0 0 {t0/2} 0.55)
 * only to half the bracket (about +/-0.5 LSB, 0.98 mV), which is no better than the code alone gives.
 
 .control
+* Rows at the LSB level, so the configuration's reltol of 1e-4 is relaxed for this deck
+option reltol=1e-3
+echo "reltol = $reltol"
 save v(xadc.outp) v(xadc.outn) v(code)
 tran $&time_step $&tend 0 $&longest_step
+rusage tranpoints accept rejected traniter trantime
 let residue = v(xadc.outn) - v(xadc.outp)
 
 * residues seen by the nine strobes, 0.05 cycle before each strobe edge

@@ -12,8 +12,10 @@ VINP vinp_source 0 pwl(0 0 1u 0.56)
 VINN vinn_source 0 pwl(0 0 1u 0.54)
 
 .control
+echo "reltol = $reltol"
 save i(vsupply) i(vrefp) i(vrefn) v(vdd) v(vrefp_source) v(vrefn_source)
 tran 2n $&tend 0 20n
+rusage tranpoints accept rejected traniter trantime
 let end_time = time[length(time) - 1]
 if end_time lt tlate
   echo "error: transient stopped at $&end_time s"

@@ -52,9 +52,11 @@ CWCODE0 code0 0 5f
 CWVALID valid 0 5f
 
 .control
+echo "reltol = $reltol"
 save i(vsupply) v(valid) v(vdd)
 * A 20 ns step limit stopped the run at a clock edge (timestep too small); 5 ns does not.
 tran 1n $&tend 0 5n
+rusage tranpoints accept rejected traniter trantime
 let end_time = time[length(time) - 1]
 if end_time lt tlate
   echo "error: transient stopped at $&end_time s"

@@ -52,12 +52,14 @@ VINN vinn_source 0 pwl(0 0 1u {vcm-vin/2})
 * the transfer's final value: the output at the end of the long phase less the slow drift from
 * leakage, which is taken from the phase's last 4 us and extrapolated back. Comparing with a separate
 * run of normal length would also count the leakage of C_DAC over the longer frame at ff_hot.
+echo "reltol = $reltol"
 save v(xadc.outp) v(xadc.outn)
 set worst_set = 0
 foreach common 0.45 0.65
   alterparam vcm = $common
   reset
   tran 2n $&tend 0 20n
+  rusage tranpoints accept rejected traniter trantime
   let residue = v(xadc.outn) - v(xadc.outp)
   meas tran normal_4 find residue at=$&normal4
   meas tran drift_4 find residue at=$&drift4

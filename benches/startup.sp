@@ -10,8 +10,12 @@ VINP vinp_source 0 pwl(0 0 {t0/2} 0.6)
 VINN vinn_source 0 pwl(0 0 {t0/2} 0.5)
 
 .control
+* Rows at the LSB level, so the configuration's reltol of 1e-4 is relaxed for this deck
+option reltol=1e-3
+echo "reltol = $reltol"
 save v(xadc.outp) v(xadc.outn) v(xadc.vcmi) v(vdd)
 tran $&tstep $&tstop 0 $&tmax
+rusage tranpoints accept rejected traniter trantime
 let vcmo = (v(xadc.outp) + v(xadc.outn))/2
 let vdd_final = v(vdd)[length(time) - 1]
 
@@ -20,10 +24,27 @@ let last_start = t0 + 2*conv
 meas tran vcmo_mean avg vcmo from=$&last_start to=$&tstop
 let vcmo_error_mv = 1000*(vcmo_mean - vdd_final/2)
 
-* SETTLING, each cycle of the first two conversions against the same cycle of the last
-* Each cycle is read just before the clock edge that ends it. The CMFB's two capacitor sets leave
-* a ripple from cycle to cycle, so a single final value would read that ripple as unsettled.
-let settle_us = 0
+* SETTLING, counted from the start of the supply ramp at time 0
+* The start-up time is the first sample from which every later one lies within 10 mV of its final
+* value, so the sample at time 0, with the supply still off, is never settled. Up to t0 the samples
+* are an eighth of a cycle apart and held to the last conversion's mean. Each cycle of the first two
+* conversions is read just before the clock edge that ends it and held to the same cycle of the last,
+* because the CMFB's two capacitor sets leave a ripple from cycle to cycle.
+let settled_from = -1
+let points = floor(8*t0/cycle + 0.5)
+let point = 0
+while point le points
+  let t_point = point*cycle/8
+  meas tran level find vcmo at=$&t_point
+  if abs(level - vcmo_mean) gt 0.01
+    let settled_from = -1
+  else
+    if settled_from lt 0
+      let settled_from = t_point
+    end
+  end
+  let point = point + 1
+end
 let edge = 1
 while edge le 50
   let t_end = t0 + edge*cycle - cycle/100
@@ -31,14 +52,24 @@ while edge le 50
   meas tran level find vcmo at=$&t_end
   meas tran final find vcmo at=$&t_final
   if abs(level - final) gt 0.01
-    let settle_us = t_end*1e6
+    let settled_from = -1
+  else
+    if settled_from lt 0
+      let settled_from = t_end
+    end
   end
   let edge = edge + 1
 end
+let settle_us = settled_from*1e6
 
-* An output held at a rail matches itself from cycle to cycle, so a last conversion more than
-* 50 mV from VDD/2, outside the level that the CMFB holds, counts as never settled and takes the
-* whole run as its settling time. Smaller level errors are judged by vcmo_error_mv alone.
+* A second conversion that ends unsettled, or an output held at a rail, takes the whole run as its
+* settling time. An output at a rail matches itself from cycle to cycle, so a last conversion more
+* than 50 mV from VDD/2, outside the level that the CMFB holds, counts as never settled. Smaller
+* level errors are judged by vcmo_error_mv alone.
+if settled_from lt 0
+  echo "startup: output common mode still moving at the end of the second conversion, taken as never settled"
+  let settle_us = tstop*1e6
+end
 if abs(vcmo_error_mv) gt 50
   echo "startup: output common mode far from VDD/2 in the last conversion, taken as never settled"
   let settle_us = tstop*1e6

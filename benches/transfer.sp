@@ -46,8 +46,10 @@ XADC vinp vinn vrefp vrefn ibias smp_r bjn_r bot_r rst_r az_r zero_r clr_r shr_r
 CWDECISION decision vss 5f
 
 .control
+echo "reltol = $reltol"
 save v(xadc.outp) v(xadc.outn) v(xadc.xcore.vgp) v(xadc.xcore.vgn)
 tran $&time_step $&tend 0 $&longest_step
+rusage tranpoints accept rejected traniter trantime
 let residue = v(xadc.outn) - v(xadc.outp)
 let virtual_grounds = v(xadc.xcore.vgp) - v(xadc.xcore.vgn)
 
