@@ -146,6 +146,13 @@ Startup read from the common-mode ripple
    26.8 us at ff_hot, where the two CMFB capacitor sets leave about 12 mV between even and odd
    cycles. Each cycle is now compared with the same cycle of the third conversion (6.8 us).
 
+Start-up read as zero
+   At ss with bcs passives the startup bench printed 0 us, because the output common mode had
+   settled before the first conversion and the bench looked only from t0 on, starting from 0. The
+   time is now counted from the start of the supply ramp. Up to t0 the output is sampled every
+   eighth of a cycle against the last conversion's mean, and the figure is the first sample from
+   which every later one is settled, so the sample at time 0, with the supply off, never is.
+
 Settling read against the wrong reference
    The first settle bench took each transfer's start 1.5 ns after the clock edge, inside the kick
    of the comparator's strobe and preamplifier turning off, and read 6.7 LSB at tt. From the held
