@@ -212,6 +212,11 @@ Startup read from the common-mode ripple
    leave about 12 mV between even and odd cycles. Each cycle is compared with the same cycle of
    the third conversion (6.8 us).
 
+Start-up read as zero
+   At ss with bcs passives the startup bench printed 0 us, because the output common mode settled
+   before the first conversion and the bench looked only from t0. The time is now counted from the
+   start of the supply ramp, sampled every eighth of a cycle up to t0, so a real start never reads 0.
+
 Settling read against the wrong reference
    A start 1.5 ns after the edge fell in the strobe kick (6.7 LSB), and a normal run against a
    tenfold run also compared different leakage (0.57 LSB at ff_hot). Each transfer is compared
