@@ -37,8 +37,11 @@ VPRE pre_r 0 pwl(0 0 {t0+10*cycle} 0 {t0+10*cycle+edge} {vdd} {t0+11*cycle} {vdd
 VSTROBE strobe_r 0 pwl(0 0 {t0+10.5*cycle} 0 {t0+10.5*cycle+edge} {vdd} {t0+11*cycle} {vdd} {t0+11*cycle+edge} 0)
 VSHR shr_r 0 0
 VCRS crs_r 0 0
-VCMA cma_r 0 pulse(0 {vdd} {t0-2*cycle} {edge} {edge} {cycle-edge} {2*cycle})
-VCMB cmb_r 0 pulse(0 {vdd} {t0-cycle} {edge} {edge} {cycle-edge} {2*cycle})
+
+* CMFB sets alternate each cycle, but set A stays refreshed over the last auto-zero cycles, the
+* output short and the input transfer (4 to 9), as the sequencer keeps it from cycle 24 to cycle 4.
+VCMA cma_r 0 pwl(0 0 {t0-2*cycle} 0 {t0-2*cycle+edge} {vdd} {t0-1*cycle} {vdd} {t0-1*cycle+edge} 0 {t0+0*cycle} 0 {t0+0*cycle+edge} {vdd} {t0+1*cycle} {vdd} {t0+1*cycle+edge} 0 {t0+2*cycle} 0 {t0+2*cycle+edge} {vdd} {t0+3*cycle} {vdd} {t0+3*cycle+edge} 0 {t0+4*cycle} 0 {t0+4*cycle+edge} {vdd} {t0+10*cycle} {vdd} {t0+10*cycle+edge} 0 {t0+11*cycle} 0 {t0+11*cycle+edge} {vdd} {t0+12*cycle} {vdd} {t0+12*cycle+edge} 0 {t0+13*cycle} 0 {t0+13*cycle+edge} {vdd} {t0+14*cycle} {vdd} {t0+14*cycle+edge} 0)
+VCMB cmb_r 0 pwl(0 0 {t0-1*cycle} 0 {t0-1*cycle+edge} {vdd} {t0+0*cycle} {vdd} {t0+0*cycle+edge} 0 {t0+1*cycle} 0 {t0+1*cycle+edge} {vdd} {t0+2*cycle} {vdd} {t0+2*cycle+edge} 0 {t0+3*cycle} 0 {t0+3*cycle+edge} {vdd} {t0+4*cycle} {vdd} {t0+4*cycle+edge} 0 {t0+10*cycle} 0 {t0+10*cycle+edge} {vdd} {t0+11*cycle} {vdd} {t0+11*cycle+edge} 0 {t0+12*cycle} 0 {t0+12*cycle+edge} {vdd} {t0+13*cycle} {vdd} {t0+13*cycle+edge} 0)
 
 * CONVERTER
 XADC vinp vinn vrefp vrefn ibias smp_r bjn_r bot_r rst_r az_r zero_r clr_r shr_r str_r crs_r avc_r cma_r cmb_r
