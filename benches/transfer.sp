@@ -40,7 +40,8 @@ VCRS crs_r 0 0
 
 * CMFB sets alternate each cycle, but set A stays refreshed over the last auto-zero cycles, the
 * output short and the input transfer (4 to 9), as the sequencer keeps it from cycle 24 to cycle 4.
-VCMA cma_r 0 pwl(0 0 {t0-2*cycle} 0 {t0-2*cycle+edge} {vdd} {t0-1*cycle} {vdd} {t0-1*cycle+edge} 0 {t0+0*cycle} 0 {t0+0*cycle+edge} {vdd} {t0+1*cycle} {vdd} {t0+1*cycle+edge} 0 {t0+2*cycle} 0 {t0+2*cycle+edge} {vdd} {t0+3*cycle} {vdd} {t0+3*cycle+edge} 0 {t0+4*cycle} 0 {t0+4*cycle+edge} {vdd} {t0+10*cycle} {vdd} {t0+10*cycle+edge} 0 {t0+11*cycle} 0 {t0+11*cycle+edge} {vdd} {t0+12*cycle} {vdd} {t0+12*cycle+edge} 0 {t0+13*cycle} 0 {t0+13*cycle+edge} {vdd} {t0+14*cycle} {vdd} {t0+14*cycle+edge} 0)
+* Both stay low while the supply ramps, as the sequencer's requests do in reset.
+VCMA cma_r 0 pwl(0 0 {t0+0*cycle} 0 {t0+0*cycle+edge} {vdd} {t0+1*cycle} {vdd} {t0+1*cycle+edge} 0 {t0+2*cycle} 0 {t0+2*cycle+edge} {vdd} {t0+3*cycle} {vdd} {t0+3*cycle+edge} 0 {t0+4*cycle} 0 {t0+4*cycle+edge} {vdd} {t0+10*cycle} {vdd} {t0+10*cycle+edge} 0 {t0+11*cycle} 0 {t0+11*cycle+edge} {vdd} {t0+12*cycle} {vdd} {t0+12*cycle+edge} 0 {t0+13*cycle} 0 {t0+13*cycle+edge} {vdd} {t0+14*cycle} {vdd} {t0+14*cycle+edge} 0)
 VCMB cmb_r 0 pwl(0 0 {t0-1*cycle} 0 {t0-1*cycle+edge} {vdd} {t0+0*cycle} {vdd} {t0+0*cycle+edge} 0 {t0+1*cycle} 0 {t0+1*cycle+edge} {vdd} {t0+2*cycle} {vdd} {t0+2*cycle+edge} 0 {t0+3*cycle} 0 {t0+3*cycle+edge} {vdd} {t0+4*cycle} {vdd} {t0+4*cycle+edge} 0 {t0+10*cycle} 0 {t0+10*cycle+edge} {vdd} {t0+11*cycle} {vdd} {t0+11*cycle+edge} 0 {t0+12*cycle} 0 {t0+12*cycle+edge} {vdd} {t0+13*cycle} {vdd} {t0+13*cycle+edge} 0)
 
 * CONVERTER

@@ -273,10 +273,20 @@ OTA outputs routed unlike each other
    extracted core); the core went from 55,785 to 57,175 um2.
 
 Offset after auto-zero wider on the drawn core
-   The transfer row is missed at ss_cold (0.148 mV in ``signoff sim`` transfer, 0.149 mV in the CI
-   rehearsal of 0d4e738), because the OTA's offset after the bench's first auto-zero spreads 1.75
-   times the schematic's. Ending the auto-zero half a cycle earlier moved one sample from -0.080
-   to -0.147 mV, ten more CMFB cycles did not, so the CMFB is not the cause. Not mended yet.
+   The transfer row missed at ss_cold (0.149 mV in the CI rehearsal of 0d4e738, 0.195 mV on the
+   twin-plate core), because the OTA's offset after auto-zero spread 1.75 times the schematic's.
+   Each swap of the CMFB capacitor sets kicks the outputs, and the auto-zero loop recovers with
+   about 500 ns at ss_cold, so the swap at the start of the last auto-zero cycle left part of its
+   mismatch on the storage (ending the auto-zero half a cycle earlier had made it worse). The
+   sequencer now keeps set A refreshed from cycle 24 to the input transfer: 0.031 mV at ss_cold and
+   0.041 mV at tt (20 samples each, ``signoff sim`` transfer, extracted core).
+
+Transfer bench stopped during the supply ramp
+   With the CMFB requests written as a PWL, one ss_cold sample stopped with "timestep too small" at
+   the supply pin 0.62 us into the ramp, while the comparator's set-reset latch resolved from its
+   power-up balance. The bench pulsed the CMFB requests at full level before the supply was up,
+   which the sequencer never does in reset. Its requests now stay low until the ramp ends, and all
+   40 samples run.
 
 Halving of the drawn core
 -------------------------
