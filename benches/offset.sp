@@ -4,7 +4,8 @@ Vistrel offset: converter offset at zero differential input, read from the code 
 .include fixtures/readout.inc
 
 * FRAME, conversion 0 warms the auto-zero up and conversion 1 is measured
-.param measured={t0+conv} tend={t0+2*conv}
+* The run stops in cycle 23 of conversion 1, once the code register has loaded at its start.
+.param measured={t0+conv} tend={measured+23.75*cycle}
 .param gain=0.5 lsb={1/512}
 .csparam cycle={cycle}
 .csparam measured={measured}
@@ -62,7 +63,7 @@ meas tran residue_9 find residue at=$&at_9
 
 * code and the residue left after the last decision, in the measured and the first conversion
 let at_final = measured + 23.5*cycle
-let at_code = measured + 24.5*cycle
+let at_code = measured + 23.5*cycle
 let at_first_final = measured - conv + 23.5*cycle
 let at_first_code = measured - conv + 24.5*cycle
 meas tran residue_final find residue at=$&at_final
