@@ -12,6 +12,9 @@ VINP vinp_source 0 pwl(0 0 1u 0.56)
 VINN vinn_source 0 pwl(0 0 1u 0.54)
 
 .control
+* The supply current is averaged over a conversion and no transistor flop runs here (the
+* sequencer is in d_cosim), so the configuration's reltol of 1e-4 is relaxed for this part
+option reltol=1e-3
 echo "reltol = $reltol"
 save i(vsupply) i(vrefp) i(vrefn) v(vdd) v(vrefp_source) v(vrefn_source)
 tran 2n $&tend 0 20n

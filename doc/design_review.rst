@@ -39,9 +39,8 @@ First review
      - The bottom plates are now joined while sampling (R3-1), so C_IN carries no common-mode
        charge after the transfer. The CLEAR cycle is kept and shorts each C_IN before share 1.
      - settle bench at input common modes of 0.45 and 0.65 V (row ``settling``). The convert
-       bench ran once at both common-mode limits at ss_cold and ff_hot (``doc/runs/crossings.txt``,
-       5361e01, with the 3.87 um trim) and gave the same codes at both; pending
-       ``input_cm_limits``.
+       bench at both common-mode limits at ss_cold and ff_hot gave the codes of 0.55 V, 0.37 and
+       0.54 LSB of code error, on the twin-plate core (``doc/runs/crossings.txt``).
    * - DR3
      - Kit delay cells are zero-delay in d_cosim, so a non-overlap made in RTL has no gap.
      - major
@@ -120,7 +119,9 @@ Second review
      - critical
      - The auto-zeroed OTA leaves tens of uV on C_IN. The model must keep the voltage left on
        C_IN after each transfer.
-     - transfer bench row ``transfer_error``; the model term is not built yet.
+     - transfer bench row ``transfer_error``: 0.041 mV at tt and 0.031 mV at ss_cold, 20 samples
+       each, once the CMFB sets stopped swapping during the auto-zero; the model term is not
+       built yet.
    * - R2-3
      - A model that alternates the pedestal, which does not alternate in the circuit, lets SNDR
        pass wrongly; the converter offset alone cannot size the pedestal.
@@ -154,8 +155,10 @@ Changes made while building
        1 % low, a gain error of about 1.4 % in the first converter run.
      - major
      - Equal dummy devices, off, on each C_DAC top plate. They leaked at 105 C (FL7) and were
-       replaced by a MIM trim on each C_DAC, sized from the extracted core.
-     - share bench of ``signoff/core.toml`` on the extracted core; convert bench.
+       replaced by a MIM trim on each C_DAC, sized from the extracted core. The trim balanced one
+       corner only and is gone: the top plate is now a twin of the input plate in capacitance
+       (DC1, SC3).
+     - halving bench (row ``halving_error``); convert bench.
    * - R3-3
      - Auto-zero cannot pull the outputs back from a large previous residue in time: 0.59 mV of
        offset after a conversion that ended at 0.37 V differential.
@@ -244,11 +247,11 @@ in ``signoff/pending`` under the key given.
      - The share and input plates leak about 0.58 nA differential at ff_hot, mostly through the
        PMOS share-node dummies.
      - major
-     - The dummies are replaced by a MIM trim on each C_DAC, the precharge, clear and VCMI gates
+     - The dummies were replaced by a MIM trim on each C_DAC (since removed, DC1), the precharge, clear and VCMI gates
        use L = 0.13u NMOS, and so do the input and join gates, whose L = 0.5u PMOS carries
        mid-rail. On the extracted core at 0d4e738 the held C_DAC leaks 3.4 pA and the input
-       plates -70.9 pA at ff_hot, and -36.5 pA once the join gate is gone (b594edf; ``signoff
-       sim`` hold). The input plates stay above the budget's 10 pA after three attempts, because
+       plates -70.9 pA at ff_hot, and -35.8 pA once the join gate is gone, with 4.0 pA on the
+       held C_DAC (``doc/runs/hold.txt``, e7f3281). The input plates stay above the budget's 10 pA after three attempts, because
        the off input PMOS leaks by GIDL; see ``doc/failures.rst``.
      - hold bench at every corner, the project's rows ``hold_leakage`` and
        ``input_plate_leakage`` (pending, out of reach).
@@ -287,8 +290,8 @@ Review of the drawn core
 The converter with the extracted core was read and run again: the whole CI in a clean clone, a
 transient of precharge and eight shares on the extracted core at three corners, with and without
 single extracted couplings, the hold, share, loop and headroom benches, and the offset deck at two
-tolerances. A later check of the fix for DC1 gave SC1 to SC3. Rows whose fix is still in work
-name the bench and row that cover them.
+tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are from
+``signoff sim`` on the extracted core unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -312,17 +315,22 @@ name the bench and row that cover them.
        devices, and the trim is deleted. A transient halving bench on the extracted core judges
        the first shares against 0.5 within 0.1 % at every corner, and the model takes its
        halving from it.
-     - halving bench, the project's row ``halving_error``, at every corner; convert bench; the
-       model's ``sndr``.
+     - halving bench, the project's row ``halving_error``: 0.0095, 0.0031 and 0.034 % at tt,
+       ss_cold and ff_hot, at most 0.031 % at the seven crossings (``doc/runs/halving.txt``);
+       convert bench, code error 0.37, 0.37 and 0.54 LSB (``doc/runs/corners.txt``), the same
+       codes at input common modes of 0.45 and 0.65 V (``doc/runs/crossings.txt``). The model's
+       ``sndr`` is not built yet.
    * - DC2
      - CI takes about 67 minutes on 8 cores against its 30 minute aim, and every deck runs gear
        with reltol=1e-4. At reltol=1e-3 the offset deck takes half the CPU time with the same
        codes and residues within 10 uV.
      - major
      - reltol=1e-3 in the decks whose rows work at the LSB level (convert, offset, startup, gap,
-       agree); 1e-4 stays where a row works at the microvolt level (settle, transfer) and where
-       transistor flops run (power), with one A/B run recorded.
-     - CI wall time in the README; ``doc/runs``.
+       overrange, the converter part of power), set by each deck and printed; 1e-4 stays where a
+       row works at the microvolt level (settle, transfer, hold) and where transistor flops run
+       (the sequencer part of power). The offset deck stops once its code has loaded.
+     - A/B of the offset deck at tt (``doc/runs/reltol_offset.txt``: same code, residues within
+       15.4 uV, 59 % of the CPU time); CPU of each bench (``doc/runs/bench_cpu.txt``); CI_NOTE
    * - DC3
      - The loop gain at 100 Hz fell from 71.2 dB at tt to 62.1 dB at ff_hot. The cause is the
        CMFB's off switches with 0.66 V across them at 105 C (set A output gates, set B refresh
@@ -340,7 +348,8 @@ name the bench and row that cover them.
        ABBA in one direction only.
      - major
      - C_OUTP and C_OUTN units interleaved common-centroid about the array's centre.
-     - layout picture (``doc/layout.png``); extracted couplings.
+     - layout picture (``doc/layout.png``); columns P N P N N P N P; vgp and vgn to the outputs
+       agree within 0.13 fF (``scripts/coupling.py`` on the extracted core).
    * - DC5
      - About 70 % of the core is routing channels and spines, and the plate wiring (45 to 64 fF a
        plate) is what moves the halving. Switches at the column exits and the OTA beside the
@@ -354,7 +363,8 @@ name the bench and row that cover them.
        the supply ramp and the bench looks only from t0.
      - major
      - Start-up time is counted from the start of the supply ramp, so a real start never reads 0.
-     - startup bench at the crossings (row ``startup``).
+     - startup bench (row ``startup``): 6.8, 5.2 and 7.6 us at tt, ss_cold and ff_hot, and
+       2.8 us at ss with bcs passives, where it read 0 (``doc/runs/startup.txt``).
    * - DC7
      - The README's results cite a CI rehearsal that is not recorded, seven figures disagree
        between the README, the pending list and this review, FL10 is called done while the
@@ -371,8 +381,9 @@ name the bench and row that cover them.
      - ``scripts/coupling.py`` picks its worst value in a way that its tests check in one order
        only, and no test gives it a garbled deck.
      - minor
-     - Tests with unequal values in both orders and a garbled deck that must fail.
-     - ``make check``.
+     - Tests with unequal values in both orders, so that dropping ``abs()`` or ``max()`` fails one,
+       and garbled and truncated capacitor lines that must fail.
+     - ``tests/test_coupling.py`` under ``make check``.
    * - SC1
      - The capacitor array itself couples tp to ap: the TopMetal1 strips of a C_IN column and the
        C_DAC column beside it are 2.91 um apart over 28.1 um, about 1.4 fF a pair, so about
@@ -380,7 +391,9 @@ name the bench and row that cover them.
      - critical
      - vss TopMetal1 shields between unlike columns and at the axis, which widens those gaps to at
        least 4.92 um.
-     - halving bench (row ``halving_error``); extracted couplings tp to ap and ap to an printed.
+     - halving bench (row ``halving_error``); the plates are 3.5 um apart with a shield between
+       them, and the extracted couplings are 0.21 fF tp to ap and 0.00 fF ap to an
+       (``scripts/coupling.py``).
    * - SC2
      - Share 1 cannot halve to 0.1 % against the precharge, because tp's capacitance to fixed
        nodes is charged at VREFP, half a precharge from where tp lands (0.4970 at 12 fF). It
@@ -389,7 +402,8 @@ name the bench and row that cover them.
      - major
      - The halving bench judges shares 2 to 6, each against the plate voltage before it, and the
        model takes share 1's ratio as a term of its own, checked by the endpoint gain.
-     - halving bench (row ``halving_error``); agree bench.
+     - halving bench: share 1 reads 0.4887, 0.4896 and 0.4875 at tt, ss_cold and ff_hot, and is
+       printed, not judged; endpoint gain 0.983 to 0.987. The agree bench is not built yet.
    * - SC3
      - Twins that copy the input gate's 4u PMOS onto tp would bring its GIDL (112 to 148 pA at
        ff_hot) onto the plate that holds charge, against the hold row's 10 pA. Equal leakage on
@@ -397,4 +411,5 @@ name the bench and row that cover them.
      - major
      - The twins are capacitance only: NMOS with drain and source on the plate, the remaining
        junction made up in metal, and no gate-off PMOS on tp.
-     - hold bench at ff_hot (row ``hold_leakage``).
+     - hold bench at ff_hot (row ``hold_leakage``): 4.0 pA with NMOS twins of 1.1 and 1.44 um
+       and gate on vss (``doc/runs/hold.txt``).
