@@ -20,13 +20,23 @@ deck "Vistrel power, converter" benches/converter.inc benches/power_converter.ci
 # d_cosim draws no current, so the synthesised sequencer runs alone on kit transistor cells.
 deck "Vistrel power, sequencer" benches/power_sequencer.cir
 
-for part in power_converter power_sequencer; do
-  (cd "$dir" && ngspice -b "$part.sp" > "$part.log" 2>&1) || { echo "error: ngspice failed on $part, see $dir/$part.log"; exit 1; }
+# The two parts share nothing, so they run side by side.
+parts=(power_converter power_sequencer)
+pids=()
+for part in "${parts[@]}"; do
+  (cd "$dir" && ngspice -b "$part.sp" > "$part.log" 2>&1) &
+  pids+=($!)
+done
+status=0
+for index in 0 1; do
+  part=${parts[$index]}
+  wait "${pids[$index]}" || { echo "error: ngspice failed on $part, see $dir/$part.log"; status=1; }
   if grep -q -E '^(Error|error)' "$dir/$part.log"; then
     grep -E '^(Error|error)' "$dir/$part.log" | head -3
-    exit 1
+    status=1
   fi
 done
+[ "$status" = 0 ] || exit 1
 
 figure() {
   awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "") exit 1; print value }' "$2"

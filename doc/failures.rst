@@ -217,6 +217,12 @@ Start-up read as zero
    before the first conversion and the bench looked only from t0. The time is now counted from the
    start of the supply ramp, sampled every eighth of a cycle up to t0, so a real start never reads 0.
 
+Transfer deck at the looser tolerance
+   With reltol=1e-3, which halves the CPU time of the other converter decks, 5 of 20 transfer
+   samples at ss_cold stopped with "timestep too small" at the supply pin when the requests started
+   at t0 (``signoff sim``, extracted core). The transfer deck keeps 1e-4, where all 40 run, as its
+   row works at the microvolt level anyway.
+
 Settling read against the wrong reference
    A start 1.5 ns after the edge fell in the strobe kick (6.7 LSB), and a normal run against a
    tenfold run also compared different leakage (0.57 LSB at ff_hot). Each transfer is compared
