@@ -246,6 +246,12 @@ First DRC of the drawn core
    TopMetal1 sliver on the capacitor tabs failed. Taller via pads, a well tie above wide devices,
    one tie on the axis and flush tabs mended them.
 
+PCell library loaded twice at once
+   A CI run failed its planted shield fault because the fault's layout build stopped while loading
+   the kit's PCell library: the library writes and deletes fixed file names in the temporary folder,
+   and the two layout faults are built side by side. ``layout/core.py`` now loads it with a
+   temporary folder of its own, and four drawings started together all finish.
+
 Output coupled onto the auto-zero storage
    The first extraction read 63 dB of loop gain at tt against 72.5 dB on the schematic, because
    1.2 fF from the OTA output onto the floating auxiliary gate acted as feedback through the

@@ -1,6 +1,8 @@
 import itertools
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -8,7 +10,14 @@ import klayout.db as db
 sys.modules['pya'] = db
 KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2/libs.tech/klayout/python')
 sys.path[:0] = [KIT, os.path.join(KIT, 'pycell4klayout-api/source/python')]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+# The PCell library writes and deletes fixed file names in the temporary folder while it loads, so
+# two drawings started together (the planted faults are built side by side) each get a folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix='core-pcells-')
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 
 # DEVICES, as in spice/ota.spice, cmfb.spice and switches.spice

@@ -136,9 +136,13 @@ of one run at tt (`doc/runs/bench_cpu.txt`, extracted core, one ngspice thread).
 | share | `benches/share.sp` | C_DAC top plate and C_IN input plate capacitance of the extracted core (`signoff/core.toml`) | none, figures printed | 5 s |
 | overrange | `benches/overrange.sp` | +0.6 V and -0.6 V differential, each followed by mid-scale | none, codes printed; not run by `signoff run` | 333 s |
 
-The whole of `.ci/run` (`make check` in a clean clone) took CI_WALL minutes of wall time on this
-8-core machine and CI_CPU CPU-minutes (user plus system, `/usr/bin/time`) at commit CI_COMMIT.
-The offset and transfer benches, 80 mismatch runs, take about two thirds of the CPU time.
+The whole of `.ci/run` (`make check` in a clean clone with an empty HOME) took 28.9 minutes of
+wall time on this 8-core machine and 203.9 CPU-minutes (user plus system, `/usr/bin/time`) at commit
+e6ca047, against 200.0 CPU-minutes in the run before it at db1093c. That is at, not under, the
+project's bound of 200 CPU-minutes; on 2 cores the wall time would be about 100 minutes. The 40
+offset samples take 113 CPU-minutes and the 40 transfer samples 29 of them. The cuts that were
+tried and left out, because they moved a figure or stopped a sample, are in
+`doc/runs/bench_cpu.txt` and `doc/failures.rst`, and the bound stands open in `signoff/pending`.
 
 ## Files
 
