@@ -330,7 +330,7 @@ tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are 
        row works at the microvolt level (settle, transfer, hold) and where transistor flops run
        (the sequencer part of power). The offset deck stops once its code has loaded.
      - A/B of the offset deck at tt (``doc/runs/reltol_offset.txt``: same code, residues within
-       15.4 uV, 59 % of the CPU time); CPU of each bench (``doc/runs/bench_cpu.txt``); ``.ci/run`` in 28.9 minutes of wall time and 203.9 CPU-minutes at e6ca047, at the
+       15.4 uV, 59 % of the CPU time); CPU of each bench (``doc/runs/bench_cpu.txt``); ``.ci/run`` in 30.8 minutes of wall time and 211.1 CPU-minutes at eb13337, over the
        project's bound of 200 (pending ``ci_time``).
    * - DC3
      - The loop gain at 100 Hz fell from 71.2 dB at tt to 62.1 dB at ff_hot. The cause is the
