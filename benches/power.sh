@@ -28,7 +28,7 @@ for part in "${parts[@]}"; do
   pids+=($!)
 done
 status=0
-for index in 0 1; do
+for index in "${!parts[@]}"; do
   part=${parts[$index]}
   wait "${pids[$index]}" || { echo "error: ngspice failed on $part, see $dir/$part.log"; status=1; }
   if grep -q -E '^(Error|error)' "$dir/$part.log"; then

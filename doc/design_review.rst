@@ -340,7 +340,7 @@ tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are 
      - Every NMOS between an output and a rail-held node is a T-switch whose middle node an NMOS
        on the other phase pulls up, the PMOS refresh switches are 0.15u by 1u, and the
        output-side NMOS are short, because a long on gate draws tunnelling current. The loop
-       bench on the extracted core reads 71.34 dB at tt and 68.83 dB at ff_hot, with phase
+       bench on the extracted core (``signoff sim`` at b594edf) reads 71.34 dB at tt and 68.83 dB at ff_hot, with phase
        margins of 90.7 and 88.6 deg and common-mode margins of 85.2 and 85.5 deg.
      - loop bench at tt and ff_hot (rows ``phase_margin``, ``cm_phase_margin``).
    * - DC4
@@ -350,7 +350,8 @@ tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are 
      - major
      - C_OUTP and C_OUTN units interleaved common-centroid about the array's centre.
      - layout picture (``doc/layout.png``); columns P N P N N P N P; vgp and vgn to the outputs
-       agree within 0.13 fF (``scripts/coupling.py`` on the extracted core).
+       agree within 0.13 fF (``scripts/coupling.py`` on the extraction of ``signoff run
+       signoff/core.toml`` at eb13337, ``doc/runs/signoff-core.txt``).
    * - DC5
      - About 70 % of the core is routing channels and spines, and the plate wiring (45 to 64 fF a
        plate) is what moves the halving. Switches at the column exits and the OTA beside the
@@ -403,7 +404,7 @@ tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are 
      - major
      - The halving bench judges shares 2 to 6, each against the plate voltage before it, and the
        model takes share 1's ratio as a term of its own, checked by the endpoint gain.
-     - halving bench: share 1 reads 0.4887, 0.4896 and 0.4875 at tt, ss_cold and ff_hot, and is
+     - halving bench (``doc/runs/halving.txt``, extracted core): share 1 reads 0.4887, 0.4896 and 0.4875 at tt, ss_cold and ff_hot, and is
        printed, not judged; endpoint gain 0.983 to 0.987. The agree bench is not built yet.
    * - SC3
      - Twins that copy the input gate's 4u PMOS onto tp would bring its GIDL (112 to 148 pA at

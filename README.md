@@ -26,7 +26,8 @@ OTA is auto-zeroed (cycles 0 to 3), transferred to C_OUT through the same VCMI g
 share (cycle 4), and eight shares and transfers follow with nine decisions; the code is valid in
 cycle 23. The switch phases are tabulated in `doc/switch_phases.rst`.
 
-Each share halves the step to within 0.034 % at every corner without a trim, because the C_DAC top
+Each share halves the step to within 0.034 % at every corner without a trim (halving bench on the
+extracted core, `doc/runs/halving.txt`), because the C_DAC top
 plate and the C_IN input plate are twins in capacitance (capacitance-only NMOS copies on the top
 plate and a metal extension of its trunk), and vss shields stand between the share switch's two
 stubs, between unlike capacitor columns and at the axis. A coupling between a held plate and a
@@ -88,13 +89,14 @@ and tt, ss and ff against the opposite passive corners; `doc/runs/halving.txt`).
 the same six codes as at 0.55 V at ss_cold and at ff_hot (`doc/runs/crossings.txt`), and five
 mismatch samples at tt read 0.44 to 0.58 LSB of code error (`doc/runs/mismatch.txt`).
 
-The VCMI excursion at ff_hot grew from 26.6 to 69.0 mV with the changes that made the halving
-exact. It is the same at input common modes of 0.45 and 0.65 V, so the input plates' common-mode
+The VCMI excursion at ff_hot is 69.0 mV, against 26.6 mV on the schematic core of c0c1b19
+(`doc/runs/corners.txt`); no run of the extracted core before this one recorded it at ff_hot. It is
+the same at input common modes of 0.45 and 0.65 V, so the input plates' common-mode
 charge is not its cause, which is not found yet (`signoff/pending`); no row is held to it.
 
 The drawn core (`signoff run signoff/core.toml`) passes DRC and LVS and both its planted faults are
 caught; its area is 63,373 um2 (201.5 x 314.5 um). Both halves are mirror images. From the
-extracted netlist (`scripts/coupling.py`), tp couples 0.21 fF to ap and ap 0.00 fF to an, the plate
+extracted netlist of that run at eb13337 (`scripts/coupling.py`, `doc/runs/signoff-core.txt`), tp couples 0.21 fF to ap and ap 0.00 fF to an, the plate
 wiring is 52.3 fF on tp and 53.2 fF on ap, and every mirrored coupling of bp, vgp, ap and tp agrees
 within 0.13 fF (vgp against vgn to outn and outp). C_OUTP and C_OUTN are interleaved by columns
 (P N P N N P N P) about the array's centre, and C_IN and C_DAC are common-centroid inside a ring of
