@@ -15,7 +15,11 @@ VINN vinn_source 0 pwl(0 0 1u 0.54)
 * The supply current is averaged over a conversion and no transistor flop runs here (the
 * sequencer is in d_cosim), so the configuration's reltol of 1e-4 is relaxed for this part
 option reltol=1e-3
+* Step control counts charges under 0.03 pC as 0.03 pC (ngspice's default floor is 0.01 pC). With
+* 0.1 pC, runs stopped where the drivers' late edges draw current through the supply pin.
+option chgtol=3e-14
 echo "reltol = $reltol"
+echo "chgtol = $chgtol"
 save i(vsupply) i(vrefp) i(vrefn) v(vdd) v(vrefp_source) v(vrefn_source)
 tran 2n $&tend 0 20n
 rusage tranpoints accept rejected traniter trantime

@@ -12,7 +12,11 @@ VINN vinn_source 0 pwl(0 0 {t0/2} 0.5)
 .control
 * Rows at the LSB level, so the configuration's reltol of 1e-4 is relaxed for this deck
 option reltol=1e-3
+* Step control counts charges under 0.03 pC as 0.03 pC (ngspice's default floor is 0.01 pC). With
+* 0.1 pC, runs stopped where the drivers' late edges draw current through the supply pin.
+option chgtol=3e-14
 echo "reltol = $reltol"
+echo "chgtol = $chgtol"
 save v(xadc.outp) v(xadc.outn) v(xadc.vcmi) v(vdd)
 tran $&tstep $&tstop 0 $&tmax
 rusage tranpoints accept rejected traniter trantime

@@ -149,8 +149,11 @@ point lay 9.36 um from a tie and the smallest wide-line spacing margin was 0.40 
 
 Each deck takes the configuration's Gear integration with reltol=1e-4, and the decks whose rows work
 at the LSB level (convert, offset, startup, gap, overrange, and the converter part of power) set
-reltol=1e-3 themselves and print the value they ran with. CPU times are user plus system seconds
-of one run at tt (`doc/runs/bench_cpu.txt`, extracted core, one ngspice thread).
+reltol=1e-3 themselves and print the value they ran with. The convert, offset and startup decks and
+the converter part of power also raise ngspice's charge floor (chgtol) from 0.01 to 0.03 pC, which
+takes about 15 % of their Newton iterations out with the same codes (`doc/runs/chgtol.txt`). CPU
+times are user plus system seconds of one run at tt (`doc/runs/bench_cpu.txt`, extracted core, one
+ngspice thread).
 
 | Bench | Deck | What it runs | Rows | CPU a run |
 |---|---|---|---|---|
