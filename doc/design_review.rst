@@ -330,8 +330,11 @@ tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are 
        row works at the microvolt level (settle, transfer, hold) and where transistor flops run
        (the sequencer part of power). The offset deck stops once its code has loaded.
      - A/B of the offset deck at tt (``doc/runs/reltol_offset.txt``: same code, residues within
-       15.4 uV, 59 % of the CPU time); CPU of each bench (``doc/runs/bench_cpu.txt``); ``.ci/run`` in 30.8 minutes of wall time and 211.1 CPU-minutes at eb13337, over the
-       project's bound of 200 (pending ``ci_time``).
+       15.4 uV, 59 % of the CPU time); CPU of each bench (``doc/runs/bench_cpu.txt``). The convert,
+       offset and startup decks and the converter part of power raise ngspice's charge floor to
+       0.03 pC, about 15 % fewer iterations with the same convert codes (``doc/runs/chgtol.txt``).
+       ``.ci/run`` in 26.8 minutes of wall time and 182.2 CPU-minutes at 34e60a1, under the
+       project's bound of 200 (211.1 at eb13337).
    * - DC3
      - The loop gain at 100 Hz fell from 71.2 dB at tt to 62.1 dB at ff_hot. The cause is the
        CMFB's off switches with 0.66 V across them at 105 C (set A output gates, set B refresh
@@ -351,7 +354,7 @@ tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are 
      - C_OUTP and C_OUTN units interleaved common-centroid about the array's centre.
      - layout picture (``doc/layout.png``); columns P N P N N P N P; vgp and vgn to the outputs
        agree within 0.13 fF (``scripts/coupling.py`` on the extraction of ``signoff run
-       signoff/core.toml`` at eb13337, ``doc/runs/signoff-core.txt``).
+       signoff/core.toml`` at 34e60a1, ``doc/runs/signoff-core.txt``).
    * - DC5
      - About 70 % of the core is routing channels and spines, and the plate wiring (45 to 64 fF a
        plate) is what moves the halving. Switches at the column exits and the OTA beside the
