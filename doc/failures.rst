@@ -225,15 +225,16 @@ Transfer deck at the looser tolerance
 
 Charge floor raised to 0.1 pC
    Raising ngspice's charge floor (chgtol) from 0.01 to 0.1 pC took 42 % of the offset deck's time
-   points out (tt, no mismatch), but the convert deck at tt, 8 of 20 offset samples at ss_cold, the startup
-   deck at ss_cold and one transfer sample stopped with "timestep too small", each about 11 ns
-   after a clock or request edge, where the drivers' late RC delays switch and draw current through
-   the supply pin's 1 nH. The sequencer part of power stopped at the same pin. In a stopped sample,
-   an ideal resistor in place of the delays' rhigh, no inductor, or any other small change of the
-   step history let it run through, so the cause inside ngspice is not found. The offset, convert,
-   startup and converter power decks take 0.03 pC, where all of their CI runs finish with the same
-   codes; the transfer deck stopped once in 40 samples at 0.03 pC and keeps the default, as do the
-   gap deck (its crossing times moved by 80 ps at 0.1 pC) and the sequencer part of power.
+   points out (tt, no mismatch), but the convert deck at tt, 8 of 20 offset samples at ss_cold, the
+   startup deck at ss_cold and one transfer sample stopped with "timestep too small" (``signoff
+   sim``, extracted core), each about 11 ns after a clock or request edge, where the drivers' late RC
+   delays switch and draw current through the supply pin's 1 nH. The sequencer part of power
+   stopped at the same pin. In a stopped sample, ideal resistors in place of the delays' rhigh, no
+   inductor, or any other small change of the step history let it run through, so the cause inside
+   ngspice is not found. The offset, convert, startup and converter power decks take 0.03 pC, where
+   all of their CI runs finish and the convert codes stay the same. The transfer deck stopped once in
+   40 samples at 0.03 pC and keeps the default, as do the gap deck (its crossing times moved by 80 ps
+   at 0.1 pC) and the sequencer part of power (``doc/runs/chgtol.txt``).
 
 Settling read against the wrong reference
    A start 1.5 ns after the edge fell in the strobe kick (6.7 LSB), and a normal run against a
