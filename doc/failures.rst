@@ -182,6 +182,15 @@ Flop state at loose tolerances
    With ``vntol=1e-4 abstol=1e-10`` a transistor-level flop came up in the wrong state. Decks with
    transistor flops keep ``gear`` and ``reltol=1e-4``.
 
+Strobe gate left untimed
+   Synthesis maps ``strobe`` (pre and not clk) onto an sg13g2_nor2b_1, on which OpenSTA infers no
+   clock-gating check, so neither the flow nor a plain timing run checked that pre changes only
+   while clk is high. The flow's timing script puts data checks on the gate's two pins. They first
+   read -400.5 ns of setup slack, because a data check is a zero-cycle check and paired the
+   launch of pre with the falling edge before it. Multicycles of 1 (setup) and -1 (hold) pair it
+   with the falling edge after it and with the rising edge that launched it, and the hold margin
+   at the gate is 0.17 ns at the fast corner with the 5 % derate.
+
 Benches
 -------
 
