@@ -1,0 +1,70 @@
+# Block benches that fit the model's parameters at one corner, sourced by model.sh and agree.sh.
+# Each run writes its own decks into $SIGNOFF_DIR and shares nothing with any other bench.
+
+root=$(pwd)
+dir=${SIGNOFF_DIR:?}
+
+# DECKS
+# A bench deck loses its title line and its own copies of the listed cells, which the netlist
+# brings, and its includes are made absolute.
+bench_deck() {
+  local title=$1 source=$2 output=$3
+  {
+    echo "$title"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    sed -e '1d' -e '/^\.include \.\.\/spice\/\(bias\|comparator\)\.spice/d' \
+      -e "s#^\.include fixtures/#.include $root/benches/fixtures/#" \
+      -e "s#\$ROOT/#$root/#g" -e "s#\.\./#$root/#g" "$source"
+  } > "$dir/$output.sp"
+}
+
+# The loop bench's phi2 circuit with its DC closures, under a noise analysis of its own.
+noise_deck() {
+  {
+    echo "Vistrel model fit: OTA output noise in phi2"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    sed -e '1d' -e '/^\.control/,$d' -e '/^\.include \.\.\/spice\/\(bias\|comparator\)\.spice/d' \
+      -e "s#^\.include fixtures/#.include $root/benches/fixtures/#" benches/loop.sp
+    cat benches/model_noise.ctl
+    echo ".end"
+  } > "$dir/fit_noise.sp"
+}
+
+comparator_deck() {
+  {
+    echo "Vistrel model fit: comparator offset and noise"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    sed -e "s#\.\./#$root/#g" benches/model_comparator.cir
+    echo ".end"
+  } > "$dir/fit_comparator.sp"
+}
+
+# RUNS, side by side, one thread each
+run_parts() {
+  local pids=() part index status=0
+  for part in "$@"; do
+    (cd "$dir" && ngspice -b "$part.sp" > "$part.log" 2>&1) &
+    pids+=($!)
+  done
+  for index in "${!pids[@]}"; do
+    part=${*:index+1:1}
+    wait "${pids[$index]}" || { echo "error: ngspice failed on $part, see $dir/$part.log"; status=1; }
+    if grep -q -E '^(Error|error)' "$dir/$part.log"; then
+      grep -E '^(Error|error)' "$dir/$part.log" | head -3
+      status=1
+    fi
+  done
+  return $status
+}
+
+fit_decks() {
+  bench_deck "Vistrel model fit: halving" benches/halving.sp fit_halving
+  bench_deck "Vistrel model fit: hold" benches/hold.sp fit_hold
+  bench_deck "Vistrel model fit: transfer" benches/transfer.sp fit_transfer
+  noise_deck
+  comparator_deck
+  FIT_PARTS=(fit_halving fit_hold fit_transfer fit_noise fit_comparator)
+}

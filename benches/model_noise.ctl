@@ -1,0 +1,14 @@
+.control
+op
+let vcmi_error_mv = 1000*(v(vcmi) - 0.3)
+let vcmo_error_mv = 1000*((v(outp)+v(outn))/2 - v(vdd)/2)
+if abs(vcmi_error_mv) gt 5 or abs(vcmo_error_mv) gt 10
+  echo "error: operating point outside the VCMI 5 mV or VCMO 10 mV window, no noise measured"
+  quit 1
+end
+* whole band, because the comparator samples the OTA output with no filter of its own
+noise v(outp, outn) vinp dec 20 1 1g
+setplot noise2
+let ota_noise_uv = 1e6*onoise_total
+print ota_noise_uv
+.endc
