@@ -14,7 +14,11 @@ BEGIN = '<!-- results: begin -->'
 END = '<!-- results: end -->'
 TABLE_HEADER = '| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |'
 VALUES_HEADER = ['row', 'where', 'value', 'unit', 'netlist']
+FIGURES_HEADER = ['bench', 'where', 'figure', 'value']
 SECTIONS = ('summary', 'spec table', 'spec values')
+FIGURES = 'figures'
+PRINTED = re.compile(r'\s*([A-Za-z_]\w*)\s*=\s*(\S+)')
+LOGS = ('run.log', 'post.log', 'command.log')
 CHECK_LINE = re.compile(r'(PASS|FAIL|OPEN|ERROR|N/A)\s+(\S+)\s')
 VERDICT_LINE = re.compile(r'SIGNOFF (PASS|OPEN|FAIL|PARTIAL|ERROR) (\S+?):? ')
 FIRST_LINE = re.compile(r'signoff \S+: (\S+) \(')
@@ -36,6 +40,55 @@ def committed_hash(commit, path):
     except subprocess.CalledProcessError:
         return None
     return hashlib.sha256(blob).hexdigest()
+
+
+def natural(text):
+    return [int(part) if part.isdigit() else part for part in re.split(r'(\d+)', text)]
+
+
+def printed_figures(path):
+    figures = {}
+    with open(path, errors='replace') as stream:
+        for line in stream:
+            match = PRINTED.match(line)
+            if not match:
+                continue
+            try:
+                figures[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise Garbled(f'{path}: {match[1]} is printed as {match[2]!r}, not a number')
+    return figures
+
+
+def run_figures(folder, report):
+    """(bench, where, figure, value) of every figure that each bench printed at each point of the run."""
+    if not isinstance(report.get('figures'), dict):
+        raise Garbled(f'{folder}/report.json holds no figures')
+    rows = []
+    for figure, value in report['figures'].items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise Garbled(f'{folder}/report.json: figure {figure} is {value!r}, not a number')
+        rows.append(('run', '', figure, value))
+
+    spec = os.path.join(folder, 'spec')
+    benches = sorted(entry for entry in os.listdir(spec) if os.path.isdir(os.path.join(spec, entry)))
+    if not benches:
+        raise Garbled(f'{spec} holds no bench runs')
+    for bench in benches:
+        points = sorted(os.listdir(os.path.join(spec, bench)), key=natural)
+        for point in points:
+            logs = [os.path.join(spec, bench, point, log) for log in LOGS]
+            logs = [log for log in logs if os.path.isfile(log)]
+            if not logs:
+                raise Garbled(f'{spec}/{bench}/{point} holds no run.log, post.log or command.log')
+            figures = {}
+            for log in logs:
+                figures.update(printed_figures(log))
+            if not figures:
+                raise Garbled(f'{spec}/{bench}/{point}: no line "name = number" in {", ".join(map(os.path.basename, logs))}')
+            where = re.sub(r'_sample_(\d+)$', r' sample \1', point)
+            rows.extend((bench, where, figure, value) for figure, value in figures.items())
+    return rows
 
 
 def make_record(name, build, output):
@@ -67,6 +120,11 @@ def make_record(name, build, output):
     if differ:
         raise Garbled(f'the run read files that differ from commit {commit[:7]}: {" ".join(sorted(differ))}')
 
+    figures = io.StringIO()
+    writer = csv.writer(figures, lineterminator='\n')
+    writer.writerow(FIGURES_HEADER)
+    writer.writerows((bench, where, figure, f'{value:.10g}') for bench, where, figure, value in run_figures(folder, report))
+
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(report_path), datetime.timezone.utc)
     lines = [
         f'# Sign-off record of signoff/{name}.toml',
@@ -82,6 +140,9 @@ def make_record(name, build, output):
         '',
         '## spec values',
         values.rstrip('\n'),
+        '',
+        f'## {FIGURES}',
+        figures.getvalue().rstrip('\n'),
     ]
     with open(output, 'w') as stream:
         stream.write('\n'.join(lines) + '\n')
@@ -102,8 +163,9 @@ def read_record(path):
         text = stream.read()
     head, *parts = re.split(r'^## (.+)\n', text, flags=re.M)
     sections = dict(zip(parts[0::2], parts[1::2]))
-    if tuple(sections) != SECTIONS:
-        raise Garbled(f'{path}: sections are {", ".join(sections) or "none"}, not {", ".join(SECTIONS)}')
+    if tuple(sections) not in (SECTIONS, (*SECTIONS, FIGURES)):
+        raise Garbled(f'{path}: sections are {", ".join(sections) or "none"}, not {", ".join(SECTIONS)} '
+                      f'and optionally {FIGURES}')
 
     fields = dict(re.findall(r'^(commit|date|config): (.+)$', head, flags=re.M))
     if set(fields) != {'commit', 'date', 'config'}:
@@ -166,7 +228,32 @@ def read_record(path):
         row.update(name=group['name'], values=group['values'], netlist=group['netlist'])
     if pending:
         raise Garbled(f'{path}: values of {", ".join(g["name"] for g in pending)} belong to no row')
-    return {'path': path, 'checks': checks, 'verdict': summary[-1], 'rows': rows, **fields}
+
+    # Records made before the figures section was kept have figures None.
+    figures = None
+    if FIGURES in sections:
+        figures = read_figures(path, sections[FIGURES])
+    return {'path': path, 'checks': checks, 'verdict': summary[-1], 'rows': rows, 'figures': figures,
+            'summary': summary, **fields}
+
+
+def read_figures(path, text):
+    reader = csv.reader(io.StringIO(text.strip('\n')))
+    if next(reader, None) != FIGURES_HEADER:
+        raise Garbled(f'{path}: the figures have no header')
+    figures = []
+    for entry in reader:
+        if len(entry) != 4 or not entry[0] or not entry[2]:
+            raise Garbled(f'{path}: {entry!r} is not bench, where, figure, value')
+        bench, where, figure, value = entry
+        try:
+            number = float(value)
+        except ValueError:
+            raise Garbled(f'{path}: figure {bench}.{figure} at {where or "the run"} is {value!r}, not a number')
+        figures.append((bench, where, figure, number))
+    if not figures:
+        raise Garbled(f'{path}: the figures section is empty')
+    return figures
 
 
 # README TABLE

@@ -1,3 +1,4 @@
+import importlib.util
 import pathlib
 import shutil
 import subprocess
@@ -107,6 +108,12 @@ class BadRecords(unittest.TestCase):
     def test_value_that_is_not_a_number(self):
         self.assertFails("text_value.txt", "not a number")
 
+    def test_figure_that_is_not_a_number(self):
+        self.assertFails("figures_text_value.txt", "convert.code_6 at tt is 'four hundred'")
+
+    def test_figures_without_header(self):
+        self.assertFails("figures_no_header.txt", "the figures have no header")
+
 
 class Record(unittest.TestCase):
     def record(self, name):
@@ -142,6 +149,67 @@ class Record(unittest.TestCase):
         done, text, table = self.record("vistrel")
         self.assertNotEqual(done.returncode, 0)
         self.assertIsNone(text)
+
+
+class Figures(unittest.TestCase):
+    def record(self, name):
+        with tempfile.TemporaryDirectory() as folder:
+            output = pathlib.Path(folder) / "record.txt"
+            done = run("record", name, "--build", CASES / "last_run", "-o", output)
+            text = output.read_text() if output.exists() else None
+        return done, text
+
+    def figures_of(self, text):
+        return text.split("\n## figures\n", 1)[1].splitlines()
+
+    def test_every_printed_figure_is_kept(self):
+        done, text = self.record("core")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        lines = self.figures_of(text)
+        self.assertEqual(lines[0], "bench,where,figure,value")
+        self.assertEqual(lines[1:3], ["run,,core.area_um2,63373", "run,,spec.phase_margin,88.56026"])
+        self.assertIn("loop,ss_cold,pm_deg,98.75315", lines)
+        self.assertIn("loop,ff_hot,gain_db,68.8", lines)
+        self.assertIn("power,tt,reference_uw,0.84", lines)
+        self.assertEqual(len([line for line in lines if line.startswith("loop,")]), 9)
+
+    def test_samples_keep_their_number_in_order(self):
+        done, text = self.record("core")
+        lines = [line for line in self.figures_of(text) if line.startswith("offset,")]
+        self.assertEqual(lines, ["offset,tt sample 2,code,255", "offset,tt sample 2,vos_mv,-1.25",
+                                 "offset,tt sample 10,code,257", "offset,tt sample 10,vos_mv,2.5"])
+
+    def test_figures_read_back(self):
+        results = load_results()
+        record = results.read_record(str(CASES / "record_figures.txt"))
+        self.assertEqual(record["figures"][1], ("convert", "tt", "code_1", 26.0))
+        self.assertEqual(record["figures"][-1], ("offset", "tt sample 3", "vos_mv", -1.5))
+        self.assertIsNone(results.read_record(str(CASES / "record.txt"))["figures"])
+
+    def test_report_without_figures_fails(self):
+        done, text = self.record("nofigures")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("report.json holds no figures", done.stderr)
+        self.assertIsNone(text)
+
+    def test_figure_printed_as_text_fails(self):
+        done, text = self.record("badvalue")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("pm_deg is printed as 'failed'", done.stderr)
+        self.assertIsNone(text)
+
+    def test_point_without_log_fails(self):
+        done, text = self.record("nolog")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("loop/ss_cold holds no run.log", done.stderr)
+        self.assertIsNone(text)
+
+
+def load_results():
+    spec = importlib.util.spec_from_file_location("results", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 class CommittedRecords(unittest.TestCase):
