@@ -11,6 +11,7 @@ all:
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/datasheet.mk
 
 all: $(LOGIC_OUTPUTS) build/layout/core.gds
 
