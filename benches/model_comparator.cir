@@ -18,6 +18,8 @@ meas dc preamp_gain find slope when preamp=0
 let comparator_offset_uv = -1e6*crossing
 noise v(xcomp.preamp_p, xcomp.preamp_n) vin dec 20 1 10g
 setplot noise2
-let comparator_noise_uv = 1e6*onoise_total/abs(preamp_gain)
-print comparator_offset_uv comparator_noise_uv preamp_gain
+let preamp_noise_uv = 1e6*onoise_total
+print preamp_noise_uv
+setplot dc1
+print comparator_offset_uv preamp_gain
 .endc

@@ -4,6 +4,13 @@
 root=$(pwd)
 dir=${SIGNOFF_DIR:?}
 
+# An extracted core names the nets of its blocks xota_auxp where the schematic has xota.auxp.
+if grep -q 'xota_auxp' "${SIGNOFF_NETLIST:?}"; then
+  inner='s/xcore\.xota\./xcore.xota_/g'
+else
+  inner='s/^$//'
+fi
+
 # DECKS
 # A bench deck loses its title line and its own copies of the listed cells, which the netlist
 # brings, and its includes are made absolute.
@@ -13,8 +20,8 @@ bench_deck() {
     echo "$title"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    sed -e '1d' -e '/^\.include \.\.\/spice\/\(bias\|comparator\)\.spice/d' \
-      -e "s#^\.include fixtures/#.include $root/benches/fixtures/#" \
+    sed -e '1d' -e '/^\.include \.\.\/spice\/\(bias\|comparator\)\.spice/d' -e "$inner" \
+      -e "s#^\.include \([a-z_/]*\.inc\)#.include $root/benches/\1#" \
       -e "s#\$ROOT/#$root/#g" -e "s#\.\./#$root/#g" "$source"
   } > "$dir/$output.sp"
 }
@@ -25,7 +32,7 @@ noise_deck() {
     echo "Vistrel model fit: OTA output noise in phi2"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    sed -e '1d' -e '/^\.control/,$d' -e '/^\.include \.\.\/spice\/\(bias\|comparator\)\.spice/d' \
+    sed -e '1d' -e '/^\.control/,$d' -e '/^\.include \.\.\/spice\/\(bias\|comparator\)\.spice/d' -e "$inner" \
       -e "s#^\.include fixtures/#.include $root/benches/fixtures/#" benches/loop.sp
     cat benches/model_noise.ctl
     echo ".end"
@@ -43,6 +50,7 @@ comparator_deck() {
 }
 
 # RUNS, side by side, one thread each
+failure='^\s*(Error|ERROR|Fatal|FATAL|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|Unable to open input file'
 run_parts() {
   local pids=() part index status=0
   for part in "$@"; do
@@ -52,8 +60,8 @@ run_parts() {
   for index in "${!pids[@]}"; do
     part=${*:index+1:1}
     wait "${pids[$index]}" || { echo "error: ngspice failed on $part, see $dir/$part.log"; status=1; }
-    if grep -q -E '^(Error|error)' "$dir/$part.log"; then
-      grep -E '^(Error|error)' "$dir/$part.log" | head -3
+    if grep -q -E "$failure" "$dir/$part.log"; then
+      grep -E "$failure" "$dir/$part.log" | head -3
       status=1
     fi
   done
@@ -64,7 +72,8 @@ fit_decks() {
   bench_deck "Vistrel model fit: halving" benches/halving.sp fit_halving
   bench_deck "Vistrel model fit: hold" benches/hold.sp fit_hold
   bench_deck "Vistrel model fit: transfer" benches/transfer.sp fit_transfer
+  bench_deck "Vistrel model fit: loop" benches/loop.sp fit_loop
   noise_deck
   comparator_deck
-  FIT_PARTS=(fit_halving fit_hold fit_transfer fit_noise fit_comparator)
+  FIT_PARTS=(fit_halving fit_hold fit_transfer fit_loop fit_noise fit_comparator)
 }

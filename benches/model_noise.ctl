@@ -6,8 +6,10 @@ if abs(vcmi_error_mv) gt 5 or abs(vcmo_error_mv) gt 10
   echo "error: operating point outside the VCMI 5 mV or VCMO 10 mV window, no noise measured"
   quit 1
 end
-* whole band, because the comparator samples the OTA output with no filter of its own
-noise v(outp, outn) vinp dec 20 1 1g
+* Whole band, because the comparator samples the OTA output with no filter of its own. The input
+* named is the loop probe, since with the converter input (no AC value) the analysis' operating
+* point did not converge.
+noise v(outp, outn) vprobep dec 20 1 1g
 setplot noise2
 let ota_noise_uv = 1e6*onoise_total
 print ota_noise_uv

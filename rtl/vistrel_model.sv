@@ -29,6 +29,7 @@ module vistrel_model (
   real transfer_time      = 795e-9;    // phi2 less the non-overlap gap, s
   real ota_offset         = 0.0;       // OTA offset left after auto-zero, input-referred, V
   real pedestal           = 0.0;       // switch pedestal of one transfer, input-referred, V
+  real sample_offset      = 0.0;       // pedestal of the sample's own switches, input-referred, V
   real comparator_offset  = 0.0;       // at the comparator input, V
   real comparator_noise   = 0.0;       // rms at the comparator input, V
   real ota_noise          = 0.0;       // rms on the OTA output at a strobe, V
@@ -68,7 +69,7 @@ module vistrel_model (
 
   // SAMPLE, C_OUT RESET AND PRECHARGE
   always @(negedge smp) begin
-    v_cin    = vin + ktc(c_in);
+    v_cin    = vin + sample_offset + ktc(c_in);
     t_shared = $realtime * 1e-9;
   end
 
@@ -130,38 +131,37 @@ module vistrel_model (
     if (file == 0) $fatal(1, "vistrel_model: cannot open %s", path);
     while (!$feof(file)) begin
       count = $fscanf(file, "%s %f\n", name, value);
+      // Names are matched by == because Icarus compares strings wrongly in a case statement.
       if (count == 2) begin
-        case (name)
-          "precharge":         precharge = value;
-          "share1_ratio":      share1_ratio = value;
-          "step_ratio":        step_ratio = value;
-          "ratio_error":       ratio_error = value;
-          "gain":              gain = value;
-          "loop_gain":         loop_gain = value;
-          "settling_tau":      settling_tau = value;
-          "transfer_time":     transfer_time = value;
-          "ota_offset":        ota_offset = value;
-          "pedestal":          pedestal = value;
-          "comparator_offset": comparator_offset = value;
-          "comparator_noise":  comparator_noise = value;
-          "ota_noise":         ota_noise = value;
-          "dac_leakage":       dac_leakage = value;
-          "input_leakage":     input_leakage = value;
-          "c_in":              c_in = value;
-          "c_dac":             c_dac = value;
-          "c_out":             c_out = value;
-          "temperature":       temperature = value;
-          "noise":             noise = $rtoi(value);
-          "seed":              seed = $rtoi(value);
-          default:
-            if (name.substr(0, 9) == "injection_") begin
-              suffix = name.substr(10, name.len() - 1);
-              index = suffix.atoi();
-              if (index < 2 || index > 8) $fatal(1, "vistrel_model: no share %s", name);
-              injection[index] = value;
-            end else
-              $fatal(1, "vistrel_model: unknown parameter %s in %s", name, path);
-        endcase
+        if (name == "precharge") precharge = value;
+        else if (name == "share1_ratio") share1_ratio = value;
+        else if (name == "step_ratio") step_ratio = value;
+        else if (name == "ratio_error") ratio_error = value;
+        else if (name == "gain") gain = value;
+        else if (name == "loop_gain") loop_gain = value;
+        else if (name == "settling_tau") settling_tau = value;
+        else if (name == "transfer_time") transfer_time = value;
+        else if (name == "ota_offset") ota_offset = value;
+        else if (name == "pedestal") pedestal = value;
+        else if (name == "sample_offset") sample_offset = value;
+        else if (name == "comparator_offset") comparator_offset = value;
+        else if (name == "comparator_noise") comparator_noise = value;
+        else if (name == "ota_noise") ota_noise = value;
+        else if (name == "dac_leakage") dac_leakage = value;
+        else if (name == "input_leakage") input_leakage = value;
+        else if (name == "c_in") c_in = value;
+        else if (name == "c_dac") c_dac = value;
+        else if (name == "c_out") c_out = value;
+        else if (name == "temperature") temperature = value;
+        else if (name == "noise") noise = $rtoi(value);
+        else if (name == "seed") seed = $rtoi(value);
+        else if (name.len() > 10 && name.substr(0, 9) == "injection_") begin
+          suffix = name.substr(10, name.len() - 1);
+          index = suffix.atoi();
+          if (index < 2 || index > 8) $fatal(1, "vistrel_model: no share %s", name);
+          injection[index] = value;
+        end else
+          $fatal(1, "vistrel_model: unknown parameter %s in %s", name, path);
       end else if (count != -1)
         $fatal(1, "vistrel_model: unreadable line in %s", path);
     end
