@@ -12,6 +12,7 @@ all:
 include mk/logic.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/logic_bench.mk
 
 all: $(LOGIC_OUTPUTS) build/layout/core.gds
 
