@@ -13,6 +13,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/flow.mk
 include mk/datasheet.mk
+include mk/logic_bench.mk
 
 all: $(LOGIC_OUTPUTS) build/layout/core.gds
 
