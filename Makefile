@@ -14,6 +14,7 @@ include mk/layout.mk
 include mk/flow.mk
 include mk/datasheet.mk
 include mk/logic_bench.mk
+include mk/model.mk
 
 all: $(LOGIC_OUTPUTS) build/layout/core.gds
 
