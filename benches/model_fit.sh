@@ -13,16 +13,28 @@ fi
 
 # DECKS
 # A bench deck loses its title line and its own copies of the listed cells, which the netlist
-# brings, and its includes are made absolute.
+# brings. Its .inc files are written in place, so that $ROOT and relative paths inside them are
+# made absolute too.
+inline() {
+  local file=$1 folder line
+  folder=$(cd "$(dirname "$file")" && pwd)
+  while IFS= read -r line || [ -n "$line" ]; do
+    if [[ $line =~ ^\.include[[:space:]]+([^[:space:]]+\.inc)[[:space:]]*$ ]]; then
+      inline "$folder/${BASH_REMATCH[1]}"
+    else
+      printf '%s\n' "$line"
+    fi
+  done < "$file"
+}
+
 bench_deck() {
   local title=$1 source=$2 output=$3
   {
     echo "$title"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    sed -e '1d' -e '/^\.include \.\.\/spice\/\(bias\|comparator\)\.spice/d' -e "$inner" \
-      -e "s#^\.include \([a-z_/]*\.inc\)#.include $root/benches/\1#" \
-      -e "s#\$ROOT/#$root/#g" -e "s#\.\./#$root/#g" "$source"
+    inline "$source" | sed -e '1d' -e '/^\.include \.\.\/spice\/\(bias\|comparator\)\.spice/d' -e "$inner" \
+      -e "s#\$ROOT/#$root/#g" -e "s#\.\./#$root/#g"
   } > "$dir/$output.sp"
 }
 
@@ -32,8 +44,8 @@ noise_deck() {
     echo "Vistrel model fit: OTA output noise in phi2"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    sed -e '1d' -e '/^\.control/,$d' -e '/^\.include \.\.\/spice\/\(bias\|comparator\)\.spice/d' -e "$inner" \
-      -e "s#^\.include fixtures/#.include $root/benches/fixtures/#" benches/loop.sp
+    inline benches/loop.sp | sed -e '1d' -e '/^\.control/,$d' \
+      -e '/^\.include \.\.\/spice\/\(bias\|comparator\)\.spice/d' -e "$inner" -e "s#\.\./#$root/#g"
     cat benches/model_noise.ctl
     echo ".end"
   } > "$dir/fit_noise.sp"
@@ -50,7 +62,7 @@ comparator_deck() {
 }
 
 # RUNS, side by side, one thread each
-failure='^\s*(Error|ERROR|Fatal|FATAL|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|Unable to open input file'
+failure='^\s*(Error|ERROR|Fatal|FATAL|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|Unable to open input file|Cannot open shared library|failed to load'
 run_parts() {
   local pids=() part index status=0
   for part in "$@"; do

@@ -319,7 +319,15 @@ def main():
 
 def transistor_codes(path):
     values = figures(path)
-    return [need(values, f'code_{index}', path) for index in range(1, 7)]
+    codes = [need(values, f'code_{index}', path) for index in range(1, 7)]
+    rising(codes, path)
+    return codes
+
+
+# The six levels rise, so codes that do not rise come from a conversion that did not run.
+def rising(codes, source):
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise FitError(f'{source}: codes {codes} do not rise with the levels, so the conversion failed')
 
 
 def code_difference(model_codes, transistor):
@@ -336,6 +344,7 @@ def agree(folder, parameters, transistor_log):
     path = os.path.join(folder, 'levels.parameters')
     write_parameters(path, parameters, noise=0)
     model_codes = convert(binary, folder, 'levels', level_inputs(), path)
+    rising(model_codes, 'model')
     result = {}
     for index, (model_code, code) in enumerate(zip(model_codes, transistor), 1):
         result[f'model_code_{index}'] = model_code
