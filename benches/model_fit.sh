@@ -61,17 +61,14 @@ comparator_deck() {
   } > "$dir/fit_comparator.sp"
 }
 
-# RUNS, side by side, one thread each
+# RUNS, one after another on one thread, as every other run in a sign-off
 failure='^\s*(Error|ERROR|Fatal|FATAL|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|Unable to open input file|Cannot open shared library|failed to load'
+
 run_parts() {
-  local pids=() part index status=0
+  local part status=0
   for part in "$@"; do
-    (cd "$dir" && ngspice -b "$part.sp" > "$part.log" 2>&1) &
-    pids+=($!)
-  done
-  for index in "${!pids[@]}"; do
-    part=${*:index+1:1}
-    wait "${pids[$index]}" || { echo "error: ngspice failed on $part, see $dir/$part.log"; status=1; }
+    (cd "$dir" && ngspice -b "$part.sp" > "$part.log" 2>&1) \
+      || { echo "error: ngspice failed on $part, see $dir/$part.log"; status=1; }
     if grep -q -E "$failure" "$dir/$part.log"; then
       grep -E "$failure" "$dir/$part.log" | head -3
       status=1
@@ -85,6 +82,10 @@ fit_decks() {
   bench_deck "Vistrel model fit: hold" benches/hold.sp fit_hold
   bench_deck "Vistrel model fit: transfer" benches/transfer.sp fit_transfer
   bench_deck "Vistrel model fit: loop" benches/loop.sp fit_loop
+  # With one C_DAC unit left off (the planted fault), this deck's operating point failed at
+  # ss_cold through every stepping method. A 1 Tohm shunt at each node lets it converge and moves
+  # the loop gain at 100 Hz by 0.01 dB.
+  sed -i 's/^\.control$/.control\noption rshunt=1e12/' "$dir/fit_loop.sp"
   noise_deck
   comparator_deck
   FIT_PARTS=(fit_halving fit_hold fit_transfer fit_loop fit_noise fit_comparator)

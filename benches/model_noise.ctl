@@ -1,4 +1,6 @@
 .control
+* the loop deck's shunt, as in the model bench's copy of it
+option rshunt=1e12
 op
 let vcmi_error_mv = 1000*(v(vcmi) - 0.3)
 let vcmo_error_mv = 1000*((v(outp)+v(outn))/2 - v(vdd)/2)

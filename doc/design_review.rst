@@ -30,8 +30,9 @@ First review
        and the pedestal is kept small and common mode.
      - offset bench (``vos_mv`` from the code of a real conversion) and transfer bench
        (``hold_offset_mv``, ``transfer_error_mv``) on 20 mismatch samples at tt and ss_cold
-       (rows ``offset`` and ``transfer_error``). The model's SNDR run with the measured
-       per-transfer error is not built yet.
+       (rows ``offset`` and ``transfer_error``). The model bench takes the OTA and pedestal terms
+       from the transfer deck and adds the per-transfer error at the ``transfer_error`` row's
+       bound, 0.12 mV, in both directions to its SNDR runs (row ``sndr``).
    * - DR2
      - After the joined-plate transfer each C_IN still held the input common mode less VCMI, so
        the share-1 node rose to about 0.5 V, where the NMOS share switch is off at ss_cold.
@@ -74,13 +75,18 @@ First review
      - major
      - The model must draw seeded noise at every sample, reset, precharge, share, transfer and
        strobe.
-     - Covered only once the model exists; it is not built yet.
+     - model bench at every corner: the model draws seeded noise at the sample, the C_OUT reset,
+       the precharge, every share and transfer (kT/C from the extracted core's capacitors) and
+       every strobe (OTA and comparator .noise), prints each term in LSB rms beside ``sndr_db``,
+       and ``noise_total_lsb`` from the difference of its noisy and noiseless runs (row ``sndr``;
+       figures in the README).
    * - DR8
      - Share-switch charge left on C_DAC is a ratio error per share.
      - major
      - Small share switch (0.3u/0.13u), C_DAC's far plate and C_IN's bottom plate opened first.
-     - convert bench (rows ``function_tt``, ``code_error``). The model's share-injection term is
-       covered only once the model exists.
+     - convert bench (rows ``function_tt``, ``code_error``). The model carries the injection as a
+       ratio term for each share, the halving deck's step over the hold deck's capacitive one
+       (``injection_max_pct``, model bench).
    * - DR9
      - The synthesised sequencer on transistors is the longest run.
      - minor
@@ -120,8 +126,9 @@ Second review
      - The auto-zeroed OTA leaves tens of uV on C_IN. The model must keep the voltage left on
        C_IN after each transfer.
      - transfer bench row ``transfer_error``: 0.041 mV at tt and 0.031 mV at ss_cold, 20 samples
-       each, once the CMFB sets stopped swapping during the auto-zero; the model term is not
-       built yet.
+       each, once the CMFB sets stopped swapping during the auto-zero. The model carries the
+       voltage that each transfer leaves on C_IN (OTA offset and output over the loop gain) into
+       the next share (``rtl/vistrel_model.sv``).
    * - R2-3
      - A model that alternates the pedestal, which does not alternate in the circuit, lets SNDR
        pass wrongly; the converter offset alone cannot size the pedestal.
@@ -129,7 +136,9 @@ Second review
      - The transfer bench measures the held error and the error per transfer, and the offset
        bench splits the converter offset into the integrator's error and the comparator's
        threshold. The model must take separate OTA and pedestal terms, neither alternating.
-     - offset and transfer benches; the model is not built yet.
+     - offset and transfer benches; the model takes ``ota_offset`` and ``pedestal`` from the
+       transfer deck as separate terms, added with the same sign on straight and crossed
+       transfers (model and agree benches).
 
 Changes made while building
 ---------------------------
@@ -318,8 +327,8 @@ tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are 
      - halving bench, the project's row ``halving_error``: 0.0095, 0.0031 and 0.034 % at tt,
        ss_cold and ff_hot, at most 0.031 % at the seven crossings (``doc/runs/halving.txt``);
        convert bench, code error 0.37, 0.37 and 0.54 LSB (``doc/runs/corners.txt``), the same
-       codes at input common modes of 0.45 and 0.65 V (``doc/runs/crossings.txt``). The model's
-       ``sndr`` is not built yet.
+       codes at input common modes of 0.45 and 0.65 V (``doc/runs/crossings.txt``). The model
+       takes its step ratios from the halving deck at each corner (row ``sndr``).
    * - DC2
      - CI takes about 67 minutes on 8 cores against its 30 minute aim, and every deck runs gear
        with reltol=1e-4. At reltol=1e-3 the offset deck takes half the CPU time with the same
@@ -408,7 +417,9 @@ tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are 
      - The halving bench judges shares 2 to 6, each against the plate voltage before it, and the
        model takes share 1's ratio as a term of its own, checked by the endpoint gain.
      - halving bench (``doc/runs/halving.txt``, extracted core): share 1 reads 0.4887, 0.4896 and 0.4875 at tt, ss_cold and ff_hot, and is
-       printed, not judged; endpoint gain 0.983 to 0.987. The agree bench is not built yet.
+       printed, not judged; endpoint gain 0.983 to 0.987. The model takes share 1 as a term of
+       its own (``share1_ratio``), and the agree bench compares its codes with a transistor
+       conversion at each corner (row ``model_agreement``).
    * - SC3
      - Twins that copy the input gate's 4u PMOS onto tp would bring its GIDL (112 to 148 pA at
        ff_hot) onto the plate that holds charge, against the hold row's 10 pA. Equal leakage on

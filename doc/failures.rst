@@ -377,3 +377,53 @@ VCMI kicked by the bench's floating plates
    The first halving deck left the C_IN plates floating through the precharge and cleared them in
    cycle 4, which pushed VCMI 26 mV up for microseconds. The input and bottom plates now sit at VCMI
    from the operating point, as the converter's input transfer leaves them.
+
+Model
+-----
+
+Parameter names matched wrongly
+   The model first read its parameter file with a ``case`` on the name string. Icarus 13 compares
+   strings of unequal length wrongly there, so every value went to ``precharge`` and an unknown
+   name was accepted. The logic bench showed it. Names are now matched with ``==``, and an unknown
+   name stops the run.
+
+Inner nets of the extracted core
+   The model's block decks are written by its command bench, which signoff does not translate, so
+   ``xcore.xota.auxp`` in the halving and loop decks named a net that the extracted core calls
+   ``xcore.xota_auxp``. The halving deck stopped on its ``.nodeset``, and the loop deck's closure
+   tied a new, unconnected node. The bench now rewrites those names when the netlist is extracted.
+
+Noise analysis without a converging operating point
+   ``noise`` with the converter input (a DC source) as its input did not converge at its operating
+   point, although ``op`` and ``ac`` did on the same circuit. Naming the loop probe, which has an AC
+   value, as the input lets it run.
+
+OTA noise from 1 Hz
+   Integrated from 1 Hz, the OTA's output noise read 1.03 mV at ff_hot, most of it below 1 kHz from
+   the loop deck's DC closures, and the model's SNDR read 44.8 dB (model bench, ``signoff sim`` at
+   ff_hot at dc17ff0, extracted core's blocks). The auto-zero once per conversion removes what
+   changes slower than a conversion, so the noise is integrated from 20 kHz: 0.24 mV and 51.4 dB
+   at ff_hot at 08eb76f.
+
+Transistor codes of zero accepted
+   The agree bench's first transistor run read every code as 0, because ``$ROOT`` inside the
+   included ``converter.inc`` was not written out and d_cosim found no sequencer. The difference
+   was then taken against zeros. The bench now writes every ``.inc`` into its decks, fails on a
+   library that does not load, and fails when the six codes do not rise with the levels.
+
+Testbench reset without an edge
+   ``rst_n`` declared with an initial 0 gave the sequencer no falling edge, so its registers stayed
+   unknown. The testbenches assert the reset between clock edges after time 0.
+
+Loop deck without an operating point under the planted fault
+   With one C_DAC unit left off, the model bench's copy of the loop deck found no operating point
+   at ss_cold (gmin and source stepping and the transient fallback all failed), so the fault run
+   gave no SNDR there and signoff did not count the fault as caught (CI run of 08eb76f). A 1 Tohm
+   shunt at each node (``rshunt``) in the model's loop and noise decks lets it converge; the loop
+   gain at 100 Hz moves by 0.01 dB and the SNDR at tt not at all.
+
+Model decks side by side
+   The model and agree benches first ran their block decks side by side, which put up to 20
+   ngspice runs on the 8 cores during CI. The CI run of 08eb76f took 252.9 CPU-minutes, and every
+   other bench's analysis time rose by 10 to 40 % against the run of 34e60a1 (offset 7098 s
+   against 5658 s for 40 samples). The decks now run one after another.
