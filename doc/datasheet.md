@@ -58,22 +58,22 @@ Min and max are taken over the corners listed, and typical is the tt value (a ra
 
 | Figure | Min | Typical | Max | Unit | Corners | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Full scale, differential (+/-) | 0.5066 | 0.5077 | 0.5088 | V | tt, ss_cold, ff_hot | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| Gain error, endpoint | -1.739 | -1.522 | -1.304 | % | tt, ss_cold, ff_hot | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| Offset, input-referred, mean +/- 3 sigma | -5.406 | -4.81 to 4.972 | 4.972 | mV | tt, ss_cold | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| Offset, endpoint fit of the six DC levels | - | not measured in the recorded run | - | LSB | - | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| Code error after endpoint offset and gain removal | 0.3719 | 0.8897 | 0.8897 | LSB | tt, ss_cold, ff_hot | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| Power, total at 1.2 V, 27 C, 50 kS/s | 23.14 | 23.14 | 23.14 | uW | tt | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| Power, converter supply | - | not measured in the recorded run | - | uW | - | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| Power, references | - | not measured in the recorded run | - | uW | - | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| Power, sequencer | - | not measured in the recorded run | - | uW | - | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| Input-referred noise, rms, estimate from .noise and kT/C | - | not measured in the recorded run | - | uV | - | model | 34e60a1, 2026-12-25T15:00Z |
-| Noise, rms, every kT/C and .noise term (estimate) | - | not measured in the recorded run | - | LSB | - | model | 34e60a1, 2026-12-25T15:00Z |
-| SNDR, -0.5 dBFS sine | - | not measured in the recorded run | - | dB | - | model | 34e60a1, 2026-12-25T15:00Z |
-| ENOB, (SNDR - 1.76) / 6.02 | - | not measured in the recorded run | - | bit | - | model | 34e60a1, 2026-12-25T15:00Z |
-| Walden figure of merit, P / (2^ENOB fs) | - | not measured in the recorded run | - | fJ/step | - | model | 34e60a1, 2026-12-25T15:00Z |
-| Schreier figure of merit, SNDR + 10 log10(fs / 2P) | - | not measured in the recorded run | - | dB | - | model | 34e60a1, 2026-12-25T15:00Z |
-| Core area (OTA, CMFB, switches, capacitors) | - | 63,373 | - | um2 | - | drawn core | signoff's DRC of the drawn core, 34e60a1, 2026-12-25T14:34Z |
+| Full scale, differential (+/-) | 0.5066 | 0.5077 | 0.5088 | V | tt, ss_cold, ff_hot | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| Gain error, endpoint | -1.739 | -1.522 | -1.304 | % | tt, ss_cold, ff_hot | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| Offset, input-referred, mean +/- 3 sigma | -5.406 | -4.81 to 4.972 | 4.972 | mV | tt, ss_cold | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| Offset, endpoint fit of the six DC levels | 0.007 | 0.515 | 0.515 | LSB | ff_hot, ss_cold, tt | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| Code error after endpoint offset and gain removal | 0.3719 | 0.8897 | 0.8897 | LSB | tt, ss_cold, ff_hot | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| Power, total at 1.2 V, 27 C, 50 kS/s | 23.14 | 23.14 | 23.14 | uW | tt | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| Power, converter supply | 21.31 | 21.31 | 21.31 | uW | tt | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| Power, references | 0.08674 | 0.08674 | 0.08674 | uW | tt | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| Power, sequencer | 1.74 | 1.74 | 1.74 | uW | tt | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| Input-referred noise, rms, estimate from .noise and kT/C | 523.5 | 558.9 | 636.5 | uV | ff_hot, ss_cold, tt | model | 76bbdc4, 2026-12-25T18:04Z |
+| Noise, rms, every kT/C and .noise term (estimate) | 0.2662 | 0.2949 | 0.3263 | LSB | ff_hot, ss_cold, tt | model | 76bbdc4, 2026-12-25T18:04Z |
+| SNDR, -0.5 dBFS sine | 51.4 | 51.91 | 52.2 | dB | tt, ss_cold, ff_hot | model | 76bbdc4, 2026-12-25T18:04Z |
+| ENOB, (SNDR - 1.76) / 6.02 | 8.246 | 8.33 | 8.378 | bit | tt, ss_cold, ff_hot | model | 76bbdc4, 2026-12-25T18:04Z |
+| Walden figure of merit, P / (2^ENOB fs) | 1438 | 1438 | 1438 | fJ/step | tt | model | 76bbdc4, 2026-12-25T18:04Z |
+| Schreier figure of merit, SNDR + 10 log10(fs / 2P) | 142.2 | 142.2 | 142.2 | dB | tt | model | 76bbdc4, 2026-12-25T18:04Z |
+| Core area (OTA, CMFB, switches, capacitors) | - | 63,373 | - | um2 | - | drawn core | signoff's DRC of the drawn core, 76bbdc4, 2026-12-25T17:34Z |
 
 ## Specification rows
 
@@ -81,43 +81,86 @@ Every row of `signoff/vistrel.toml` is listed, the locked rows of `signoff/vistr
 
 | Row | Measures | Min | Typical | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| `function_tt` | six DC levels through the whole circuit on transistors with its sequencer, typical corner | 0.8897 | 0.8897 | 0.8897 | LSB | at most 2 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `code_error` | code error after endpoint offset and gain removal on six DC levels; transistors with the extracted core | 0.3719 | 0.8897 | 0.8897 | LSB | at most 2 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `settling` | integrator output error at the end of phi2, referred to the input; extracted layout | 0.003789 | 0.003789 | 0.008358 | LSB | at most 0.5 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `phase_margin` | OTA differential loop in the phi2 configuration with its real load; extracted layout | 88.56 | 90.55 | 98.22 | deg | at least 60 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `cm_phase_margin` | common-mode feedback loop in the phi2 configuration with its real load | 82.38 | 85.25 | 85.59 | deg | at least 45 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `startup` | supply ramp to OTA output common mode within 10 mV of its final value, clock running, no initial conditions | 8.392 | 9.992 | 10.79 | us | at most 20 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `offset` | converter input-referred offset, untrimmed, mean plus and minus 3 sigma; schematic | -5.406 | -4.81 to 4.972 | 4.972 | mV | -10 to 10 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `power` | supply, bias and reference power including the sequencer; transistors | 23.14 | 23.14 | 23.14 | uW | at most 50 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `power_stretch` | power_stretch | 23.14 | 23.14 | 23.14 | uW | at most 30 (stretch) | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `switch_resistance` | largest on-resistance of any signal switch over its signal range; shown, not bounded | 121.3 | not run at tt | 121.3 | kohm | shown (stretch) | schematic | 34e60a1, 2026-12-25T15:00Z |
-| `sndr` | -0.5 dBFS coherent sine through the model with this corner's block parameters and 3 sigma capacitor ratio error | - | not measured in the recorded run | - | dB | at least 50 | model | 34e60a1, 2026-12-25T15:00Z |
-| `sndr_stretch` | sndr_stretch | - | not measured in the recorded run | - | dB | at least 53 (stretch) | model | 34e60a1, 2026-12-25T15:00Z |
-| `model_agreement` | model codes against transistor codes on the six DC levels | - | not measured in the recorded run | - | LSB | at most 1 | model and extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `logic_bench` | self-checking bench of the sequencer around the real-number model | - | not measured in the recorded run | - |  | at most 0 | RTL with the model | 34e60a1, 2026-12-25T15:00Z |
-| `logic_reset` | outputs unknown after reset | - | not measured in the recorded run | - |  | at most 0 | RTL with the model | 34e60a1, 2026-12-25T15:00Z |
-| `flow_violations` | routing and antenna violations after the kit's stock OpenROAD flow | - | not measured in the recorded run | - |  | at most 0 | sequencer gates | 34e60a1, 2026-12-25T15:00Z |
-| `setup_slack` | worst setup slack at the slow and fast corners with a 5% derate | - | not measured in the recorded run | - | ns | at least 0 | sequencer gates | 34e60a1, 2026-12-25T15:00Z |
-| `hold_slack` | worst hold slack at the slow and fast corners with a 5% derate | - | not measured in the recorded run | - | ns | at least 0 | sequencer gates | 34e60a1, 2026-12-25T15:00Z |
-| `switch_gap` | non-overlap gap at the switch gates between any phase falling and a phase that must not overlap it rising; transistors with the extracted core | 2.88 | 5.09 | 7.877 | ns | at least 2 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `device_margin` | smallest vds - vdsat of the OTA and bias devices in phi2, diodes and the off auto-zero switches left out, at least 50 mV; schematic | 77.13 | 91 | 91 | mV | at least 50 | schematic | 34e60a1, 2026-12-25T15:00Z |
-| `startup_level` | OTA output common mode over the last of three conversions after the supply ramp, against VDD/2, within 10 mV; transistors with the extracted core | -4.974 | 1.201 | 3.982 | mV | -10 to 10 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `transfer_error` | error that each transfer of an empty C_IN adds, referred to the input, mean plus and minus 3 sigma; extracted core | -0.03682 | -0.03682 to 0.04071 | 0.04071 | mV | -0.12 to 0.12 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `hold_leakage` | differential leakage of the charge held on C_DAC between shares, after the first share, input at full scale; the error budget's leakage line; extracted core | -0.2656 | -0.2656 | 3.984 | pA | -10 to 10 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `input_plate_leakage` | differential leakage into the C_IN input plates at the first share's levels, input at full scale; the error budget's leakage line; extracted core | -35.84 | -1.016 | -0.04688 | pA | -10 to 10 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `share_ratio` | C_IN over C_IN plus C_DAC at the first share, each with its plate parasitics; shown; extracted core | 0.4998 | 0.4998 | 0.4998 |  | shown (stretch) | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `halving_error` | largest distance of the step ratio of shares 2 to 6 from one half, C_DAC precharged to +/-VREF and shared eight times into a C_IN emptied between shares as in the converter's frame, gates driven with the drivers' edges; extracted core | 0.003144 | 0.009456 | 0.03351 | % | at most 0.1 | extracted core | 34e60a1, 2026-12-25T15:00Z |
-| `endpoint_gain` | codes per ideal code between the end levels; at most 1, so the full scale is never narrower than the specification's +/-0.5 V; transistors with the extracted core | 0.9826 | 0.9848 | 0.987 |  | at most 1 | extracted core | 34e60a1, 2026-12-25T15:00Z |
+| `function_tt` | six DC levels through the whole circuit on transistors with its sequencer, typical corner | 0.8897 | 0.8897 | 0.8897 | LSB | at most 2 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `code_error` | code error after endpoint offset and gain removal on six DC levels; transistors with the extracted core | 0.3719 | 0.8897 | 0.8897 | LSB | at most 2 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `settling` | integrator output error at the end of phi2, referred to the input; extracted layout | 0.003789 | 0.003789 | 0.008358 | LSB | at most 0.5 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `phase_margin` | OTA differential loop in the phi2 configuration with its real load; extracted layout | 88.56 | 90.55 | 98.22 | deg | at least 60 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `cm_phase_margin` | common-mode feedback loop in the phi2 configuration with its real load | 82.38 | 85.25 | 85.59 | deg | at least 45 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `startup` | supply ramp to OTA output common mode within 10 mV of its final value, clock running, no initial conditions | 8.392 | 9.992 | 10.79 | us | at most 20 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `offset` | converter input-referred offset, untrimmed, mean plus and minus 3 sigma; schematic | -5.406 | -4.81 to 4.972 | 4.972 | mV | -10 to 10 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `power` | supply, bias and reference power including the sequencer; transistors | 23.14 | 23.14 | 23.14 | uW | at most 50 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `power_stretch` | power_stretch | 23.14 | 23.14 | 23.14 | uW | at most 30 (stretch) | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `switch_resistance` | largest on-resistance of any signal switch over its signal range; shown, not bounded | 121.3 | not run at tt | 121.3 | kohm | shown (stretch) | schematic | 76bbdc4, 2026-12-25T18:04Z |
+| `sndr` | -0.5 dBFS coherent sine through the model with this corner's block parameters and 3 sigma capacitor ratio error | 51.4 | 51.91 | 52.2 | dB | at least 50 | model | 76bbdc4, 2026-12-25T18:04Z |
+| `sndr_stretch` | sndr_stretch | 51.4 | 51.91 | 52.2 | dB | at least 53 (stretch) | model | 76bbdc4, 2026-12-25T18:04Z |
+| `model_agreement` | model codes against transistor codes on the six DC levels | 0 | 1 | 1 | LSB | at most 1 | model and extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `logic_bench` | self-checking bench of the sequencer around the real-number model | 0 | 0 | 0 |  | at most 0 | RTL with the model | 76bbdc4, 2026-12-25T18:04Z |
+| `logic_reset` | outputs unknown after reset | 0 | 0 | 0 |  | at most 0 | RTL with the model | 76bbdc4, 2026-12-25T18:04Z |
+| `flow_violations` | routing and antenna violations after the kit's stock OpenROAD flow | 0 | 0 | 0 |  | at most 0 | sequencer gates | 76bbdc4, 2026-12-25T18:04Z |
+| `setup_slack` | worst setup slack at the slow and fast corners with a 5% derate | 298.9 | 298.9 | 298.9 | ns | at least 0 | sequencer gates | 76bbdc4, 2026-12-25T18:04Z |
+| `hold_slack` | worst hold slack at the slow and fast corners with a 5% derate | 0.1421 | 0.1421 | 0.1421 | ns | at least 0 | sequencer gates | 76bbdc4, 2026-12-25T18:04Z |
+| `switch_gap` | non-overlap gap at the switch gates between any phase falling and a phase that must not overlap it rising; transistors with the extracted core | 2.88 | 5.09 | 7.877 | ns | at least 2 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `device_margin` | smallest vds - vdsat of the OTA and bias devices in phi2, diodes and the off auto-zero switches left out, at least 50 mV; schematic | 77.13 | 91 | 91 | mV | at least 50 | schematic | 76bbdc4, 2026-12-25T18:04Z |
+| `startup_level` | OTA output common mode over the last of three conversions after the supply ramp, against VDD/2, within 10 mV; transistors with the extracted core | -4.974 | 1.201 | 3.982 | mV | -10 to 10 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `transfer_error` | error that each transfer of an empty C_IN adds, referred to the input, mean plus and minus 3 sigma; extracted core | -0.03682 | -0.03682 to 0.04071 | 0.04071 | mV | -0.12 to 0.12 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `hold_leakage` | differential leakage of the charge held on C_DAC between shares, after the first share, input at full scale; the error budget's leakage line; extracted core | -0.2656 | -0.2656 | 3.984 | pA | -10 to 10 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `input_plate_leakage` | differential leakage into the C_IN input plates at the first share's levels, input at full scale; the error budget's leakage line; extracted core | -35.84 | -1.016 | -0.04688 | pA | -10 to 10 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `share_ratio` | C_IN over C_IN plus C_DAC at the first share, each with its plate parasitics; shown; extracted core | 0.4998 | 0.4998 | 0.4998 |  | shown (stretch) | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `halving_error` | largest distance of the step ratio of shares 2 to 6 from one half, C_DAC precharged to +/-VREF and shared eight times into a C_IN emptied between shares as in the converter's frame, gates driven with the drivers' edges; extracted core | 0.003144 | 0.009456 | 0.03351 | % | at most 0.1 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `endpoint_gain` | codes per ideal code between the end levels; at most 1, so the full scale is never narrower than the specification's +/-0.5 V; transistors with the extracted core | 0.9826 | 0.9848 | 0.987 |  | at most 1 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
 
 ## Model figures
 
-Every figure of the model bench is not measured in the recorded run.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `precharge_v` | 0.5195 | 0.5196 | 0.5192 |
+| `share1_ratio` | 0.4887 | 0.4896 | 0.4875 |
+| `step_ratio` | 0.5002 | 0.5002 | 0.5002 |
+| `injection_max_pct` | 0.05751 | 0.04756 | 0.15 |
+| `gain` | 0.5 | 0.5 | 0.5 |
+| `loop_gain_db` | 71.25 | 71.26 | 68.74 |
+| `settling_tau_ns` | 47.62 | 45.38 | 52.24 |
+| `settling_error_lsb` | 1.469e-05 | 6.458e-06 | 6.426e-05 |
+| `gain_error_lsb` | 0.07009 | 0.07002 | 0.09357 |
+| `ota_offset_mv` | 3.465e-05 | 2.227e-05 | 5.369e-05 |
+| `pedestal_mv` | 0.0002817 | -3.162e-06 | 0.0003987 |
+| `sample_offset_mv` | 0.001932 | 0.001401 | 0.002623 |
+| `comparator_offset_mv` | 3.601e-07 | 3.091e-07 | 3.762e-07 |
+| `comparator_noise_uv` | 34.05 | 29.01 | 44.92 |
+| `ota_noise_uv` | 209.3 | 196.5 | 239.8 |
+| `dac_leakage_pa` | -0.2656 | 0 | 3.984 |
+| `input_leakage_pa` | -1.016 | -0.04688 | -35.84 |
+| `c_in_pf` | 1 | 1 | 1 |
+| `c_dac_pf` | 1 | 1 | 1 |
+| `c_out_pf` | 2 | 2 | 2 |
+| `ratio_sigma_pct` | 0.01936 | 0.01936 | 0.01936 |
+| `noise_sample_lsb` | 0.04661 | 0.04364 | 0.05232 |
+| `noise_reset_lsb` | 0.06592 | 0.06172 | 0.07399 |
+| `noise_precharge_lsb` | 0.04661 | 0.04364 | 0.05232 |
+| `noise_share_lsb` | 0.03296 | 0.03086 | 0.03699 |
+| `noise_transfer_lsb` | 0.04661 | 0.04364 | 0.05232 |
+| `noise_ota_lsb` | 0.2143 | 0.2012 | 0.2455 |
+| `noise_comparator_lsb` | 0.03487 | 0.0297 | 0.046 |
+| `input_noise_uv` | 558.9 | 523.5 | 636.5 |
+| `input_noise_lsb` | 0.2862 | 0.268 | 0.3259 |
+| `sndr_db` | 51.91 | 52.2 | 51.4 |
+| `sndr_static_db` | 54.72 | 54.54 | 54.55 |
+| `signal_dbfs` | -0.6317 | -0.6502 | -0.6026 |
+| `noise_total_lsb` | 0.2949 | 0.2662 | 0.3263 |
+| `ratio_error_3sigma_pct` | 0.05807 | 0.05807 | 0.05807 |
+| `transfer_error_3sigma_mv` | 0.12 | 0.12 | 0.12 |
+| `sine_cycles` | 1021 | 1021 | 1021 |
+| `sine_points` | 4096 | 4096 | 4096 |
 
 ## Plots
 
-The output spectrum of the model's sine run is not shown, because `build/sndr/tt/codes.txt` does not exist (it is written by `make sndr`).
+![Output spectrum](spectrum.png)
 
-The code error over the six DC levels is not shown, because the run keeps no codes of the convert bench.
+Output spectrum of the model's sine run at tt, from `build/sndr/tt/codes.txt`, which is not part of the sign-off record. The SNDR of these codes is 51.91 dB.
+
+![Code error](code_error.png)
+
+Code error of the convert bench over its six DC levels after endpoint offset and gain removal, extracted core, run 76bbdc4, 2026-12-25T18:04Z.
 
 ![Drawn core](layout.png)
 
@@ -125,8 +168,4 @@ Drawn core (`layout/plot.py`, from `build/layout/core.gds`).
 
 ## Source of the figures
 
-The converter's figures come from the recorded run `doc/runs/signoff-vistrel.txt`, made by `signoff run signoff/vistrel.toml` at commit 34e60a1 on 2026-12-25T15:00Z, which ended with `SIGNOFF OPEN vistrel (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. The core's come from the recorded run `doc/runs/signoff-core.txt`, made at commit 34e60a1 on 2026-12-25T14:34Z.
-
-That run lacks these figures, which are shown as not measured in the recorded run: `convert.endpoint_offset_lsb`, `power.converter_uw`, `power.reference_uw`, `power.sequencer_uw`, `model.input_noise_uv`, `model.noise_total_lsb`, `model.sndr_db`, the model bench's other terms.
-
-Its record was made before records kept every printed figure, so it holds the spec rows alone (no power breakdown, codes or model terms).
+The converter's figures come from the recorded run `doc/runs/signoff-vistrel.txt`, made by `signoff run signoff/vistrel.toml` at commit 76bbdc4 on 2026-12-25T18:04Z, which ended with `SIGNOFF OPEN vistrel (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. The core's come from the recorded run `doc/runs/signoff-core.txt`, made at commit 76bbdc4 on 2026-12-25T17:34Z.
