@@ -142,9 +142,8 @@ module logic_tb;
     end
   end
 
-  // Full scale of +/-0.5 V, so that one LSB is 1/512 V. The precharge is set here rather than in a
-  // parameter file, because the model's loader under Icarus writes every value to the precharge
-  // and reports a VVP ERROR for each line.
+  // Full scale of +/-0.5 V, so that one LSB is 1/512 V. The precharge is set on the model directly,
+  // so that the bench needs no parameter file, and every other parameter keeps its nominal value.
   initial #1 model.precharge = 0.5;
 
   // CONVERSIONS

@@ -40,15 +40,9 @@ bench_deck() {
 
 # The loop bench's phi2 circuit with its DC closures, under a noise analysis of its own.
 noise_deck() {
-  {
-    echo "Vistrel model fit: OTA output noise in phi2"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    inline benches/loop.sp | sed -e '1d' -e '/^\.control/,$d' \
-      -e '/^\.include \.\.\/spice\/\(bias\|comparator\)\.spice/d' -e "$inner" -e "s#\.\./#$root/#g"
-    cat benches/model_noise.ctl
-    echo ".end"
-  } > "$dir/fit_noise.sp"
+  bench_deck "Vistrel model fit: OTA output noise in phi2" benches/loop.sp fit_noise
+  sed -i '/^\.control/,$d' "$dir/fit_noise.sp"
+  { cat benches/model_noise.ctl; echo ".end"; } >> "$dir/fit_noise.sp"
 }
 
 comparator_deck() {
@@ -84,7 +78,7 @@ fit_decks() {
   bench_deck "Vistrel model fit: loop" benches/loop.sp fit_loop
   # With one C_DAC unit left off (the planted fault), this deck's operating point failed at
   # ss_cold through every stepping method. A 1 Tohm shunt at each node lets it converge and moves
-  # the loop gain at 100 Hz by 0.01 dB.
+  # the loop gain at 100 Hz by under 0.02 dB.
   sed -i 's/^\.control$/.control\noption rshunt=1e12/' "$dir/fit_loop.sp"
   noise_deck
   comparator_deck

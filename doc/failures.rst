@@ -419,8 +419,10 @@ Loop deck without an operating point under the planted fault
    With one C_DAC unit left off, the model bench's copy of the loop deck found no operating point
    at ss_cold (gmin and source stepping and the transient fallback all failed), so the fault run
    gave no SNDR there and signoff did not count the fault as caught (CI run of 08eb76f). A 1 Tohm
-   shunt at each node (``rshunt``) in the model's loop and noise decks lets it converge; the loop
-   gain at 100 Hz moves by 0.01 dB and the SNDR at tt not at all.
+   shunt at each node (``rshunt``) in the model's loop and noise decks lets it converge. Between the
+   CI runs of 08eb76f and 76bbdc4 the model's loop gain at 100 Hz at tt moved from 71.268 to
+   71.252 dB, its SNDR stayed at 51.908 dB at tt and went from 51.404 to 51.399 dB at ff_hot, and
+   the fault reads 31.04 dB at ss_cold (``signoff sim`` on a patched copy).
 
 Model decks side by side
    The model and agree benches first ran their block decks side by side, which put up to 20

@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import os
 import sys
 
 import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sndr  # noqa: E402
 
 BITS = 9
 HEADER_KEYS = ('fs_hz', 'points', 'cycles')
@@ -17,22 +21,13 @@ class BadInput(Exception):
 # SPECTRUM OF A SINE RUN
 
 def read_codes(path):
-    header, codes = {}, []
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            line = line.strip()
-            if line.startswith('#'):
-                if codes:
-                    raise BadInput(f'{path}:{number}: header line after the codes')
-                header.update(pair.split('=', 1) for pair in line[1:].split() if '=' in pair)
-                continue
-            try:
-                code = int(line)
-            except ValueError:
-                raise BadInput(f'{path}:{number}: {line!r} is not an integer code') from None
-            if not 0 <= code < 2 ** BITS:
-                raise BadInput(f'{path}:{number}: code {code} is not a {BITS}-bit code')
-            codes.append(code)
+    try:
+        header, codes = sndr.read_codes(path)
+    except sndr.Garbled as error:
+        raise BadInput(str(error)) from None
+    for code in codes:
+        if not 0 <= code < 2 ** BITS:
+            raise BadInput(f'{path}: code {code} is not a {BITS}-bit code')
     missing = [key for key in HEADER_KEYS if key not in header]
     if missing:
         raise BadInput(f'{path}: the header lacks {", ".join(missing)}')
@@ -47,24 +42,20 @@ def read_codes(path):
     return header, rate, cycles, numpy.array(codes, dtype=float)
 
 
+# The SNDR is the project's own measurement (scripts/sndr.py); only the dBFS scale is drawn here.
 def spectrum(codes, cycles):
     """(dBFS of bins 0 to N/2, SNDR in dB) of a coherent sine, rectangular window."""
-    points = len(codes)
-    amplitude = 2 * numpy.abs(numpy.fft.rfft(codes)) / points
-    amplitude[0] /= 2
-    if points % 2 == 0:
-        amplitude[-1] /= 2
+    try:
+        power = sndr.spectrum(codes)
+        value = sndr.sndr_db(codes, cycles)
+    except sndr.Garbled as error:
+        raise BadInput(str(error)) from None
     full_scale = 2 ** (BITS - 1)
-    dbfs = 20 * numpy.log10(numpy.maximum(amplitude / full_scale, 1e-12))
-
-    # the rms of each bin, dc left out
-    power = amplitude ** 2 / 2
-    if points % 2 == 0:
-        power[-1] *= 2
-    noise = power[1:].sum() - power[cycles]
-    if noise <= 0:
-        raise BadInput('the codes hold no noise or distortion, so SNDR is unbounded')
-    return dbfs, 10 * numpy.log10(power[cycles] / noise)
+    # a sine's rms power is half its peak squared; DC and the last bin are not doubled
+    peak_squared = 2 * power
+    peak_squared[[0, -1]] = power[[0, -1]]
+    dbfs = 10 * numpy.log10(numpy.maximum(peak_squared / full_scale ** 2, 1e-24))
+    return dbfs, value
 
 
 def draw_spectrum(path, output):

@@ -56,7 +56,7 @@ class BadCodes(unittest.TestCase):
         self.assertIn(words, str(caught.exception))
 
     def test_missing_file(self):
-        with self.assertRaises(OSError):
+        with self.assertRaises(plots.BadInput):
             plots.read_codes(CASES / "no_such_codes.txt")
 
     def test_header_without_cycles(self):
@@ -66,7 +66,7 @@ class BadCodes(unittest.TestCase):
         self.assertBad(["# fs_hz=50000 points=4 cycles=1", "1", "2", "3"], "3 codes, but the header says points=4")
 
     def test_code_that_is_text(self):
-        self.assertBad(["# fs_hz=50000 points=2 cycles=1", "1", "x2"], "'x2' is not an integer code")
+        self.assertBad(["# fs_hz=50000 points=2 cycles=1", "1", "x2"], "not a code: x2")
 
     def test_code_out_of_range(self):
         self.assertBad(["# fs_hz=50000 points=2 cycles=1", "512", "0"], "code 512 is not a 9-bit code")

@@ -89,12 +89,12 @@ Figures that the table does not carry, each from a named run on the extracted co
 | Step ratio, shares 2 to 6, farthest from 0.5 | 0.49995 | 0.49998 | 0.50017 | halving bench, `doc/runs/halving.txt` |
 | Loop gain at 100 Hz | 71.3 dB | 71.3 dB | 68.8 dB | loop bench, `signoff sim` at b594edf |
 | VCMI excursion during a conversion | 35.7 mV | 17.6 mV | 69.0 mV | convert bench, `doc/runs/mismatch.txt` (tt) and `doc/runs/corners.txt` |
-| OTA noise on the output at a strobe, 20 kHz to 1 GHz (.noise) | 209 uV | 196 uV | 240 uV | model bench, CI run of 76bbdc4 (`doc/runs/signoff-vistrel.txt`, figures) |
-| Comparator noise at its input (.noise of the preamplifier) | 34 uV | 29 uV | 45 uV | model bench, same run |
-| Input-referred noise, every kT/C and .noise term (estimate) | 559 uV | 523 uV | 636 uV | model bench, same run |
-| Model SNDR without noise, worst of the 3 sigma cases | 54.7 dB | 54.5 dB | 54.5 dB | model bench, same run |
-| Model codes of the six levels | 29 122 216 296 390 483 | 30 122 216 296 390 482 | 29 122 215 296 390 483 | agree bench, same run |
-| Transistor codes of the six levels | 30 122 216 296 390 483 | 30 122 216 296 390 482 | 29 122 215 297 390 483 | agree bench, same run |
+| OTA noise on the output at a strobe, 20 kHz to 1 GHz (.noise) | 209 uV | 196 uV | 240 uV | model bench, CI run of 76bbdc4 (`doc/runs/signoff-vistrel.txt`, figures); .noise of the extracted core's phi2 circuit |
+| Comparator noise at its input (.noise of the preamplifier) | 34 uV | 29 uV | 45 uV | model bench, same run; .noise of the schematic comparator |
+| Input-referred noise, every kT/C and .noise term (estimate) | 559 uV | 523 uV | 636 uV | model bench, same run; model, estimate from kT/C and .noise |
+| Model SNDR without noise, worst of the 3 sigma cases | 54.7 dB | 54.5 dB | 54.5 dB | model bench, same run; model |
+| Model codes of the six levels | 29 122 216 296 390 483 | 30 122 216 296 390 482 | 29 122 215 296 390 483 | agree bench, same run; model |
+| Transistor codes of the six levels | 30 122 216 296 390 483 | 30 122 216 296 390 482 | 29 122 215 297 390 483 | agree bench, same run; transistors with the extracted core |
 
 The halving stays within 0.031 % at the seven crossings (ss at 105 C, ff at 1.08 V, ff at -10 C,
 and tt, ss and ff against the opposite passive corners; `doc/runs/halving.txt`). The convert bench at input common modes of 0.45 and 0.65 V gave
