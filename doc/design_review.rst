@@ -344,7 +344,7 @@ tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are 
        0.03 pC, about 15 % fewer iterations with the same convert codes (``doc/runs/chgtol.txt``).
        ``.ci/run`` in 26.8 minutes of wall time and 182.2 CPU-minutes at 34e60a1, under the
        project's bound of 200 (211.1 at eb13337). With the model, agree, logic and flow benches it
-       took 29.8 minutes and 216.3 CPU-minutes at 76bbdc4, over the bound (pending ``ci_time``).
+       took 29.7 minutes and 217.7 CPU-minutes at 40dbacc, over the bound (pending ``ci_time``).
    * - DC3
      - The loop gain at 100 Hz fell from 71.2 dB at tt to 62.1 dB at ff_hot. The cause is the
        CMFB's off switches with 0.66 V across them at 105 C (set A output gates, set B refresh

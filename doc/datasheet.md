@@ -58,22 +58,22 @@ Min and max are taken over the corners listed, and typical is the tt value (a ra
 
 | Figure | Min | Typical | Max | Unit | Corners | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Full scale, differential (+/-) | 0.5066 | 0.5077 | 0.5088 | V | tt, ss_cold, ff_hot | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| Gain error, endpoint | -1.739 | -1.522 | -1.304 | % | tt, ss_cold, ff_hot | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| Offset, input-referred, mean +/- 3 sigma | -5.406 | -4.81 to 4.972 | 4.972 | mV | tt, ss_cold | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| Offset, endpoint fit of the six DC levels | 0.007 | 0.515 | 0.515 | LSB | ff_hot, ss_cold, tt | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| Code error after endpoint offset and gain removal | 0.3719 | 0.8897 | 0.8897 | LSB | tt, ss_cold, ff_hot | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| Power, total at 1.2 V, 27 C, 50 kS/s | 23.14 | 23.14 | 23.14 | uW | tt | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| Power, converter supply | 21.31 | 21.31 | 21.31 | uW | tt | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| Power, references | 0.08674 | 0.08674 | 0.08674 | uW | tt | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| Power, sequencer | 1.74 | 1.74 | 1.74 | uW | tt | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| Input-referred noise, rms, estimate from .noise and kT/C | 523.5 | 558.9 | 636.5 | uV | ff_hot, ss_cold, tt | model | 76bbdc4, 2026-12-25T18:04Z |
-| Noise, rms, every kT/C and .noise term (estimate) | 0.2662 | 0.2949 | 0.3263 | LSB | ff_hot, ss_cold, tt | model | 76bbdc4, 2026-12-25T18:04Z |
-| SNDR, -0.5 dBFS sine | 51.4 | 51.91 | 52.2 | dB | tt, ss_cold, ff_hot | model | 76bbdc4, 2026-12-25T18:04Z |
-| ENOB, (SNDR - 1.76) / 6.02 | 8.246 | 8.33 | 8.378 | bit | tt, ss_cold, ff_hot | model | 76bbdc4, 2026-12-25T18:04Z |
-| Walden figure of merit, P / (2^ENOB fs) | 1438 | 1438 | 1438 | fJ/step | tt | model | 76bbdc4, 2026-12-25T18:04Z |
-| Schreier figure of merit, SNDR + 10 log10(fs / 2P) | 142.2 | 142.2 | 142.2 | dB | tt | model | 76bbdc4, 2026-12-25T18:04Z |
-| Core area (OTA, CMFB, switches, capacitors) | - | 63,373 | - | um2 | - | drawn core | signoff's DRC of the drawn core, 76bbdc4, 2026-12-25T17:34Z |
+| Full scale, differential (+/-) | 0.5066 | 0.5077 | 0.5088 | V | tt, ss_cold, ff_hot | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| Gain error, endpoint | -1.739 | -1.522 | -1.304 | % | tt, ss_cold, ff_hot | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| Offset, input-referred, mean +/- 3 sigma | -5.406 | -4.81 to 4.972 | 4.972 | mV | tt, ss_cold | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| Offset, endpoint fit of the six DC levels | 0.007 | 0.515 | 0.515 | LSB | ff_hot, ss_cold, tt | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| Code error after endpoint offset and gain removal | 0.3719 | 0.8897 | 0.8897 | LSB | tt, ss_cold, ff_hot | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| Power, total at 1.2 V, 27 C, 50 kS/s | 23.14 | 23.14 | 23.14 | uW | tt | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| Power, converter supply | 21.31 | 21.31 | 21.31 | uW | tt | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| Power, references | 0.08674 | 0.08674 | 0.08674 | uW | tt | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| Power, sequencer | 1.74 | 1.74 | 1.74 | uW | tt | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| Input-referred noise, rms, estimate from .noise and kT/C | 523.5 | 558.9 | 636.5 | uV | ff_hot, ss_cold, tt | model | 40dbacc, 2026-12-25T19:06Z |
+| Noise, rms, every kT/C and .noise term (estimate) | 0.2662 | 0.2949 | 0.3263 | LSB | ff_hot, ss_cold, tt | model | 40dbacc, 2026-12-25T19:06Z |
+| SNDR, -0.5 dBFS sine | 51.4 | 51.91 | 52.2 | dB | tt, ss_cold, ff_hot | model | 40dbacc, 2026-12-25T19:06Z |
+| ENOB, (SNDR - 1.76) / 6.02 | 8.246 | 8.33 | 8.378 | bit | tt, ss_cold, ff_hot | model | 40dbacc, 2026-12-25T19:06Z |
+| Walden figure of merit, P / (2^ENOB fs) | 1438 | 1438 | 1438 | fJ/step | tt | model | 40dbacc, 2026-12-25T19:06Z |
+| Schreier figure of merit, SNDR + 10 log10(fs / 2P) | 142.2 | 142.2 | 142.2 | dB | tt | model | 40dbacc, 2026-12-25T19:06Z |
+| Core area (OTA, CMFB, switches, capacitors) | - | 63,373 | - | um2 | - | drawn core | signoff's DRC of the drawn core, 40dbacc, 2026-12-25T18:37Z |
 
 ## Specification rows
 
@@ -81,33 +81,33 @@ Every row of `signoff/vistrel.toml` is listed, the locked rows of `signoff/vistr
 
 | Row | Measures | Min | Typical | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| `function_tt` | six DC levels through the whole circuit on transistors with its sequencer, typical corner | 0.8897 | 0.8897 | 0.8897 | LSB | at most 2 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `code_error` | code error after endpoint offset and gain removal on six DC levels; transistors with the extracted core | 0.3719 | 0.8897 | 0.8897 | LSB | at most 2 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `settling` | integrator output error at the end of phi2, referred to the input; extracted layout | 0.003789 | 0.003789 | 0.008358 | LSB | at most 0.5 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `phase_margin` | OTA differential loop in the phi2 configuration with its real load; extracted layout | 88.56 | 90.55 | 98.22 | deg | at least 60 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `cm_phase_margin` | common-mode feedback loop in the phi2 configuration with its real load | 82.38 | 85.25 | 85.59 | deg | at least 45 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `startup` | supply ramp to OTA output common mode within 10 mV of its final value, clock running, no initial conditions | 8.392 | 9.992 | 10.79 | us | at most 20 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `offset` | converter input-referred offset, untrimmed, mean plus and minus 3 sigma; schematic | -5.406 | -4.81 to 4.972 | 4.972 | mV | -10 to 10 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `power` | supply, bias and reference power including the sequencer; transistors | 23.14 | 23.14 | 23.14 | uW | at most 50 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `power_stretch` | power_stretch | 23.14 | 23.14 | 23.14 | uW | at most 30 (stretch) | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `switch_resistance` | largest on-resistance of any signal switch over its signal range; shown, not bounded | 121.3 | not run at tt | 121.3 | kohm | shown (stretch) | schematic | 76bbdc4, 2026-12-25T18:04Z |
-| `sndr` | -0.5 dBFS coherent sine through the model with this corner's block parameters and 3 sigma capacitor ratio error | 51.4 | 51.91 | 52.2 | dB | at least 50 | model | 76bbdc4, 2026-12-25T18:04Z |
-| `sndr_stretch` | sndr_stretch | 51.4 | 51.91 | 52.2 | dB | at least 53 (stretch) | model | 76bbdc4, 2026-12-25T18:04Z |
-| `model_agreement` | model codes against transistor codes on the six DC levels | 0 | 1 | 1 | LSB | at most 1 | model and extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `logic_bench` | self-checking bench of the sequencer around the real-number model | 0 | 0 | 0 |  | at most 0 | RTL with the model | 76bbdc4, 2026-12-25T18:04Z |
-| `logic_reset` | outputs unknown after reset | 0 | 0 | 0 |  | at most 0 | RTL with the model | 76bbdc4, 2026-12-25T18:04Z |
-| `flow_violations` | routing and antenna violations after the kit's stock OpenROAD flow | 0 | 0 | 0 |  | at most 0 | sequencer gates | 76bbdc4, 2026-12-25T18:04Z |
-| `setup_slack` | worst setup slack at the slow and fast corners with a 5% derate | 298.9 | 298.9 | 298.9 | ns | at least 0 | sequencer gates | 76bbdc4, 2026-12-25T18:04Z |
-| `hold_slack` | worst hold slack at the slow and fast corners with a 5% derate | 0.1421 | 0.1421 | 0.1421 | ns | at least 0 | sequencer gates | 76bbdc4, 2026-12-25T18:04Z |
-| `switch_gap` | non-overlap gap at the switch gates between any phase falling and a phase that must not overlap it rising; transistors with the extracted core | 2.88 | 5.09 | 7.877 | ns | at least 2 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `device_margin` | smallest vds - vdsat of the OTA and bias devices in phi2, diodes and the off auto-zero switches left out, at least 50 mV; schematic | 77.13 | 91 | 91 | mV | at least 50 | schematic | 76bbdc4, 2026-12-25T18:04Z |
-| `startup_level` | OTA output common mode over the last of three conversions after the supply ramp, against VDD/2, within 10 mV; transistors with the extracted core | -4.974 | 1.201 | 3.982 | mV | -10 to 10 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `transfer_error` | error that each transfer of an empty C_IN adds, referred to the input, mean plus and minus 3 sigma; extracted core | -0.03682 | -0.03682 to 0.04071 | 0.04071 | mV | -0.12 to 0.12 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `hold_leakage` | differential leakage of the charge held on C_DAC between shares, after the first share, input at full scale; the error budget's leakage line; extracted core | -0.2656 | -0.2656 | 3.984 | pA | -10 to 10 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `input_plate_leakage` | differential leakage into the C_IN input plates at the first share's levels, input at full scale; the error budget's leakage line; extracted core | -35.84 | -1.016 | -0.04688 | pA | -10 to 10 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `share_ratio` | C_IN over C_IN plus C_DAC at the first share, each with its plate parasitics; shown; extracted core | 0.4998 | 0.4998 | 0.4998 |  | shown (stretch) | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `halving_error` | largest distance of the step ratio of shares 2 to 6 from one half, C_DAC precharged to +/-VREF and shared eight times into a C_IN emptied between shares as in the converter's frame, gates driven with the drivers' edges; extracted core | 0.003144 | 0.009456 | 0.03351 | % | at most 0.1 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
-| `endpoint_gain` | codes per ideal code between the end levels; at most 1, so the full scale is never narrower than the specification's +/-0.5 V; transistors with the extracted core | 0.9826 | 0.9848 | 0.987 |  | at most 1 | extracted core | 76bbdc4, 2026-12-25T18:04Z |
+| `function_tt` | six DC levels through the whole circuit on transistors with its sequencer, typical corner | 0.8897 | 0.8897 | 0.8897 | LSB | at most 2 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `code_error` | code error after endpoint offset and gain removal on six DC levels; transistors with the extracted core | 0.3719 | 0.8897 | 0.8897 | LSB | at most 2 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `settling` | integrator output error at the end of phi2, referred to the input; extracted layout | 0.003789 | 0.003789 | 0.008358 | LSB | at most 0.5 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `phase_margin` | OTA differential loop in the phi2 configuration with its real load; extracted layout | 88.56 | 90.55 | 98.22 | deg | at least 60 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `cm_phase_margin` | common-mode feedback loop in the phi2 configuration with its real load | 82.38 | 85.25 | 85.59 | deg | at least 45 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `startup` | supply ramp to OTA output common mode within 10 mV of its final value, clock running, no initial conditions | 8.392 | 9.992 | 10.79 | us | at most 20 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `offset` | converter input-referred offset, untrimmed, mean plus and minus 3 sigma; schematic | -5.406 | -4.81 to 4.972 | 4.972 | mV | -10 to 10 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `power` | supply, bias and reference power including the sequencer; transistors | 23.14 | 23.14 | 23.14 | uW | at most 50 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `power_stretch` | power_stretch | 23.14 | 23.14 | 23.14 | uW | at most 30 (stretch) | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `switch_resistance` | largest on-resistance of any signal switch over its signal range; shown, not bounded | 121.3 | not run at tt | 121.3 | kohm | shown (stretch) | schematic | 40dbacc, 2026-12-25T19:06Z |
+| `sndr` | -0.5 dBFS coherent sine through the model with this corner's block parameters and 3 sigma capacitor ratio error | 51.4 | 51.91 | 52.2 | dB | at least 50 | model | 40dbacc, 2026-12-25T19:06Z |
+| `sndr_stretch` | sndr_stretch | 51.4 | 51.91 | 52.2 | dB | at least 53 (stretch) | model | 40dbacc, 2026-12-25T19:06Z |
+| `model_agreement` | model codes against transistor codes on the six DC levels | 0 | 1 | 1 | LSB | at most 1 | model and extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `logic_bench` | self-checking bench of the sequencer around the real-number model | 0 | 0 | 0 |  | at most 0 | RTL with the model | 40dbacc, 2026-12-25T19:06Z |
+| `logic_reset` | outputs unknown after reset | 0 | 0 | 0 |  | at most 0 | RTL with the model | 40dbacc, 2026-12-25T19:06Z |
+| `flow_violations` | routing and antenna violations after the kit's stock OpenROAD flow | 0 | 0 | 0 |  | at most 0 | sequencer gates | 40dbacc, 2026-12-25T19:06Z |
+| `setup_slack` | worst setup slack at the slow and fast corners with a 5% derate | 298.9 | 298.9 | 298.9 | ns | at least 0 | sequencer gates | 40dbacc, 2026-12-25T19:06Z |
+| `hold_slack` | worst hold slack at the slow and fast corners with a 5% derate | 0.1421 | 0.1421 | 0.1421 | ns | at least 0 | sequencer gates | 40dbacc, 2026-12-25T19:06Z |
+| `switch_gap` | non-overlap gap at the switch gates between any phase falling and a phase that must not overlap it rising; transistors with the extracted core | 2.88 | 5.09 | 7.877 | ns | at least 2 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `device_margin` | smallest vds - vdsat of the OTA and bias devices in phi2, diodes and the off auto-zero switches left out, at least 50 mV; schematic | 77.13 | 91 | 91 | mV | at least 50 | schematic | 40dbacc, 2026-12-25T19:06Z |
+| `startup_level` | OTA output common mode over the last of three conversions after the supply ramp, against VDD/2, within 10 mV; transistors with the extracted core | -4.974 | 1.201 | 3.982 | mV | -10 to 10 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `transfer_error` | error that each transfer of an empty C_IN adds, referred to the input, mean plus and minus 3 sigma; extracted core | -0.03682 | -0.03682 to 0.04071 | 0.04071 | mV | -0.12 to 0.12 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `hold_leakage` | differential leakage of the charge held on C_DAC between shares, after the first share, input at full scale; the error budget's leakage line; extracted core | -0.2656 | -0.2656 | 3.984 | pA | -10 to 10 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `input_plate_leakage` | differential leakage into the C_IN input plates at the first share's levels, input at full scale; the error budget's leakage line; extracted core | -35.84 | -1.016 | -0.04688 | pA | -10 to 10 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `share_ratio` | C_IN over C_IN plus C_DAC at the first share, each with its plate parasitics; shown; extracted core | 0.4998 | 0.4998 | 0.4998 |  | shown (stretch) | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `halving_error` | largest distance of the step ratio of shares 2 to 6 from one half, C_DAC precharged to +/-VREF and shared eight times into a C_IN emptied between shares as in the converter's frame, gates driven with the drivers' edges; extracted core | 0.003144 | 0.009456 | 0.03351 | % | at most 0.1 | extracted core | 40dbacc, 2026-12-25T19:06Z |
+| `endpoint_gain` | codes per ideal code between the end levels; at most 1, so the full scale is never narrower than the specification's +/-0.5 V; transistors with the extracted core | 0.9826 | 0.9848 | 0.987 |  | at most 1 | extracted core | 40dbacc, 2026-12-25T19:06Z |
 
 ## Model figures
 
@@ -160,7 +160,7 @@ Output spectrum of the model's sine run at tt, from `build/sndr/tt/codes.txt`, w
 
 ![Code error](code_error.png)
 
-Code error of the convert bench over its six DC levels after endpoint offset and gain removal, extracted core, run 76bbdc4, 2026-12-25T18:04Z.
+Code error of the convert bench over its six DC levels after endpoint offset and gain removal, extracted core, run 40dbacc, 2026-12-25T19:06Z.
 
 ![Drawn core](layout.png)
 
@@ -168,4 +168,4 @@ Drawn core (`layout/plot.py`, from `build/layout/core.gds`).
 
 ## Source of the figures
 
-The converter's figures come from the recorded run `doc/runs/signoff-vistrel.txt`, made by `signoff run signoff/vistrel.toml` at commit 76bbdc4 on 2026-12-25T18:04Z, which ended with `SIGNOFF OPEN vistrel (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. The core's come from the recorded run `doc/runs/signoff-core.txt`, made at commit 76bbdc4 on 2026-12-25T17:34Z.
+The converter's figures come from the recorded run `doc/runs/signoff-vistrel.txt`, made by `signoff run signoff/vistrel.toml` at commit 40dbacc on 2026-12-25T19:06Z, which ended with `SIGNOFF OPEN vistrel (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. The core's come from the recorded run `doc/runs/signoff-core.txt`, made at commit 40dbacc on 2026-12-25T18:37Z.
