@@ -399,6 +399,13 @@ tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are 
      - Tests with unequal values in both orders, so that dropping ``abs()`` or ``max()`` fails one,
        and garbled and truncated capacitor lines that must fail.
      - ``tests/test_coupling.py`` under ``make check``.
+   * - DC9
+     - The documents called the noise estimate complete, though it leaves out the auto-zero's
+       held noise and the OTA noise frozen per transfer, and called the first conversion after
+       power-up valid.
+     - minor
+     - Stated in the README and datasheet.
+     - README; ``scripts/datasheet.py``.
    * - SC1
      - The capacitor array itself couples tp to ap: the TopMetal1 strips of a C_IN column and the
        C_DAC column beside it are 2.91 um apart over 28.1 um, about 1.4 fF a pair, so about

@@ -18,6 +18,9 @@ FULL_SCALE = 0.5  # V, differential, either side of zero
 IDEAL_CODES = (26, 120, 215, 297, 392, 486)
 TYPICAL = 'tt'
 MISSING = 'not measured in the recorded run'
+HELD_NOISE = ('estimate that leaves out the auto-zero\'s held noise and the OTA noise frozen at each transfer, '
+              'so it is low')
+WITHOUT_HELD = 'model without those terms'
 
 # NETLIST OF EACH BENCH
 # signoff's netlist column says "schematic" whenever any block of a bench has no layout, so the
@@ -62,7 +65,9 @@ SEQUENCER_PORTS = {
     'rst_n': ('in', 'VDD, VSS', 'asynchronous reset, active low; release it away from the rising clock edge'),
     'decision': ('in', 'VDD, VSS', 'from the analog top'),
     'code': ('out', 'VDD, VSS', 'output code, offset binary, loaded at the end of cycle 22'),
-    'valid': ('out', 'VDD, VSS', 'high for cycle 23, when code is valid'),
+    'valid': ('out', 'VDD, VSS', 'high for cycle 23, when code is valid. The first conversion after power-up '
+              'is not valid, because the common modes are still settling; codes are valid from the second '
+              'conversion on.'),
 }
 
 
@@ -327,16 +332,19 @@ class Sheet:
                            lambda: figure(record, 'power', 'reference_uw'), 'power.reference_uw'),
             self.main_line('Power, sequencer', 'uW', LEVELS['power'],
                            lambda: figure(record, 'power', 'sequencer_uw'), 'power.sequencer_uw'),
-            self.main_line('Input-referred noise, rms, estimate from .noise and kT/C', 'uV', LEVELS['model'],
+            self.main_line('Input-referred noise, rms, ' + HELD_NOISE, 'uV', LEVELS['model'],
                            lambda: figure(record, 'model', 'input_noise_uv'), 'model.input_noise_uv'),
-            self.main_line('Noise, rms, every kT/C and .noise term (estimate)', 'LSB', LEVELS['model'],
+            self.main_line('Noise, rms, ' + HELD_NOISE, 'LSB', LEVELS['model'],
                            lambda: figure(record, 'model', 'noise_total_lsb'), 'model.noise_total_lsb'),
-            self.main_line('SNDR, -0.5 dBFS sine', 'dB', LEVELS['model'], sndr, 'model.sndr_db'),
-            self.main_line('ENOB, (SNDR - 1.76) / 6.02', 'bit', LEVELS['model'],
+            self.main_line(f'SNDR, -0.5 dBFS sine, {WITHOUT_HELD}, so high', 'dB', LEVELS['model'], sndr,
+                           'model.sndr_db'),
+            self.main_line(f'ENOB, (SNDR - 1.76) / 6.02, {WITHOUT_HELD}, so high', 'bit', LEVELS['model'],
                            lambda: [(where, enob(value)) for where, value in sndr()], 'model.sndr_db'),
-            self.main_line('Walden figure of merit, P / (2^ENOB fs)', 'fJ/step', LEVELS['model'],
+            self.main_line(f'Walden figure of merit, P / (2^ENOB fs), {WITHOUT_HELD}, so low', 'fJ/step',
+                           LEVELS['model'],
                            derived(lambda watts, db: walden(watts, db) * 1e15), 'model.sndr_db'),
-            self.main_line('Schreier figure of merit, SNDR + 10 log10(fs / 2P)', 'dB', LEVELS['model'],
+            self.main_line(f'Schreier figure of merit, SNDR + 10 log10(fs / 2P), {WITHOUT_HELD}, so high', 'dB',
+                           LEVELS['model'],
                            derived(schreier), 'model.sndr_db'),
         ]
         area, words = self.area

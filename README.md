@@ -24,7 +24,9 @@ corner); the OTA outputs and comparator inputs sit at VDD/2. A conversion takes 
 1.25 MHz clock: the input is sampled with the bottom plates of C_INP and C_INN joined while the
 OTA is auto-zeroed (cycles 0 to 3), transferred to C_OUT through the same VCMI gates (avc) as every
 share (cycle 4), and eight shares and transfers follow with nine decisions; the code is valid in
-cycle 23. The switch phases are tabulated in `doc/switch_phases.rst`.
+cycle 23. The first conversion after power-up is not valid, because the common modes are still
+settling; codes are valid from the second conversion on. The switch phases are tabulated in
+`doc/switch_phases.rst`.
 
 Each share halves the step to within 0.034 % at every corner without a trim (halving bench on the
 extracted core, `doc/runs/halving.txt`), because the C_DAC top
@@ -91,7 +93,7 @@ Figures that the table does not carry, each from a named run on the extracted co
 | VCMI excursion during a conversion | 35.7 mV | 17.6 mV | 69.0 mV | convert bench, `doc/runs/mismatch.txt` (tt) and `doc/runs/corners.txt` |
 | OTA noise on the output at a strobe, 20 kHz to 1 GHz (.noise) | 209 uV | 196 uV | 240 uV | model bench, CI run of 40dbacc (`doc/runs/signoff-vistrel.txt`, figures); .noise of the extracted core's phi2 circuit |
 | Comparator noise at its input (.noise of the preamplifier) | 34 uV | 29 uV | 45 uV | model bench, same run; .noise of the schematic comparator |
-| Input-referred noise, every kT/C and .noise term (estimate) | 559 uV | 523 uV | 636 uV | model bench, same run; model, estimate from kT/C and .noise |
+| Input-referred noise, the model's kT/C and .noise terms (estimate; it leaves out the auto-zero's held noise and the OTA noise frozen at each transfer, so it is low) | 559 uV | 523 uV | 636 uV | model bench, same run; model, estimate from kT/C and .noise |
 | Model SNDR without noise, worst of the 3 sigma cases | 54.7 dB | 54.5 dB | 54.5 dB | model bench, same run; model |
 | Model codes of the six levels | 29 122 216 296 390 483 | 30 122 216 296 390 482 | 29 122 215 296 390 483 | agree bench, same run; model |
 | Transistor codes of the six levels | 30 122 216 296 390 483 | 30 122 216 296 390 482 | 29 122 215 297 390 483 | agree bench, same run; transistors with the extracted core |
@@ -137,6 +139,10 @@ crossed by `str` and `crs`), and each decision at the rise of `strobe`. Its term
 | comparator offset and noise, at the OTA output | `comparator_offset`, `comparator_noise` | comparator deck (DC sweep and .noise of the preamplifier) |
 | OTA noise held at each strobe | `ota_noise` | .noise of the loop deck's phi2 circuit, 20 kHz to 1 GHz |
 | kT/C at the sample, C_OUT reset, precharge, each share and each transfer | `c_in`, `c_dac`, `c_out`, `temperature` | cap_cmim instances of the extracted core |
+
+The model leaves out the noise that the auto-zero holds for a whole conversion and the OTA noise
+frozen on C_OUT at each transfer beyond kT/C, and it holds the phi2 output noise unfiltered at each
+strobe, so its noise is low and its SNDR high.
 
 Noise is drawn with a fixed seed, and only when the parameter file asks for it. The `model`
 command bench (`benches/model.sh`) writes the block decks from the bench decks (`halving`, `hold`,

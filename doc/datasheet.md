@@ -23,7 +23,7 @@ The IP is the analog top (`spice/vistrel.spice`) and its sequencer (`rtl/sequenc
 | RST_N | sequencer | in | VDD, VSS | asynchronous reset, active low; release it away from the rising clock edge |
 | DECISION | sequencer | in | VDD, VSS | from the analog top |
 | CODE[8:0] | sequencer | out | VDD, VSS | output code, offset binary, loaded at the end of cycle 22 |
-| VALID | sequencer | out | VDD, VSS | high for cycle 23, when code is valid |
+| VALID | sequencer | out | VDD, VSS | high for cycle 23, when code is valid. The first conversion after power-up is not valid, because the common modes are still settling; codes are valid from the second conversion on. |
 | SMP, BJN, BOT, RST, AZ, ZERO, CLR, SHR, STR, CRS, AVC, CMA, CMB, PRE, STROBE | sequencer | out | VDD, VSS | phase requests, to the inputs of the same name with suffix _R |
 
 ## Operating conditions
@@ -67,12 +67,12 @@ Min and max are taken over the corners listed, and typical is the tt value (a ra
 | Power, converter supply | 21.31 | 21.31 | 21.31 | uW | tt | extracted core | 40dbacc, 2026-12-25T19:06Z |
 | Power, references | 0.08674 | 0.08674 | 0.08674 | uW | tt | extracted core | 40dbacc, 2026-12-25T19:06Z |
 | Power, sequencer | 1.74 | 1.74 | 1.74 | uW | tt | extracted core | 40dbacc, 2026-12-25T19:06Z |
-| Input-referred noise, rms, estimate from .noise and kT/C | 523.5 | 558.9 | 636.5 | uV | ff_hot, ss_cold, tt | model | 40dbacc, 2026-12-25T19:06Z |
-| Noise, rms, every kT/C and .noise term (estimate) | 0.2662 | 0.2949 | 0.3263 | LSB | ff_hot, ss_cold, tt | model | 40dbacc, 2026-12-25T19:06Z |
-| SNDR, -0.5 dBFS sine | 51.4 | 51.91 | 52.2 | dB | tt, ss_cold, ff_hot | model | 40dbacc, 2026-12-25T19:06Z |
-| ENOB, (SNDR - 1.76) / 6.02 | 8.246 | 8.33 | 8.378 | bit | tt, ss_cold, ff_hot | model | 40dbacc, 2026-12-25T19:06Z |
-| Walden figure of merit, P / (2^ENOB fs) | 1438 | 1438 | 1438 | fJ/step | tt | model | 40dbacc, 2026-12-25T19:06Z |
-| Schreier figure of merit, SNDR + 10 log10(fs / 2P) | 142.2 | 142.2 | 142.2 | dB | tt | model | 40dbacc, 2026-12-25T19:06Z |
+| Input-referred noise, rms, estimate that leaves out the auto-zero's held noise and the OTA noise frozen at each transfer, so it is low | 523.5 | 558.9 | 636.5 | uV | ff_hot, ss_cold, tt | model | 40dbacc, 2026-12-25T19:06Z |
+| Noise, rms, estimate that leaves out the auto-zero's held noise and the OTA noise frozen at each transfer, so it is low | 0.2662 | 0.2949 | 0.3263 | LSB | ff_hot, ss_cold, tt | model | 40dbacc, 2026-12-25T19:06Z |
+| SNDR, -0.5 dBFS sine, model without those terms, so high | 51.4 | 51.91 | 52.2 | dB | tt, ss_cold, ff_hot | model | 40dbacc, 2026-12-25T19:06Z |
+| ENOB, (SNDR - 1.76) / 6.02, model without those terms, so high | 8.246 | 8.33 | 8.378 | bit | tt, ss_cold, ff_hot | model | 40dbacc, 2026-12-25T19:06Z |
+| Walden figure of merit, P / (2^ENOB fs), model without those terms, so low | 1438 | 1438 | 1438 | fJ/step | tt | model | 40dbacc, 2026-12-25T19:06Z |
+| Schreier figure of merit, SNDR + 10 log10(fs / 2P), model without those terms, so high | 142.2 | 142.2 | 142.2 | dB | tt | model | 40dbacc, 2026-12-25T19:06Z |
 | Core area (OTA, CMFB, switches, capacitors) | - | 63,373 | - | um2 | - | drawn core | signoff's DRC of the drawn core, 40dbacc, 2026-12-25T18:37Z |
 
 ## Specification rows
