@@ -142,7 +142,7 @@ crossed by `str` and `crs`), and each decision at the rise of `strobe`. Its term
 
 The model leaves out the noise that the auto-zero holds for a whole conversion and the OTA noise
 frozen on C_OUT at each transfer beyond kT/C, and it holds the phi2 output noise unfiltered at each
-strobe, so its noise is low and its SNDR high.
+strobe, so its noise is low and its SNDR high (`signoff/pending`, `model_noise`).
 
 Noise is drawn with a fixed seed, and only when the parameter file asks for it. The `model`
 command bench (`benches/model.sh`) writes the block decks from the bench decks (`halving`, `hold`,
