@@ -399,13 +399,6 @@ tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are 
      - Tests with unequal values in both orders, so that dropping ``abs()`` or ``max()`` fails one,
        and garbled and truncated capacitor lines that must fail.
      - ``tests/test_coupling.py`` under ``make check``.
-   * - DC9
-     - The documents called the noise estimate complete, though it leaves out the auto-zero's
-       held noise and the OTA noise frozen per transfer, and called the first conversion after
-       power-up valid.
-     - minor
-     - Stated in the README and datasheet.
-     - README; ``scripts/datasheet.py``.
    * - SC1
      - The capacitor array itself couples tp to ap: the TopMetal1 strips of a C_IN column and the
        C_DAC column beside it are 2.91 um apart over 28.1 um, about 1.4 fF a pair, so about
@@ -437,3 +430,170 @@ tolerances. A later check of the fix for DC1 gave SC1 to SC3. Figures below are 
        junction made up in metal, and no gate-off PMOS on tp.
      - hold bench at ff_hot (row ``hold_leakage``): 4.0 pA with NMOS twins of 1.1 and 1.44 um
        and gate on vss (``doc/runs/hold.txt``).
+
+Review after the specification stood
+-------------------------------------
+
+The whole converter was read and run again with every row of the specification built (whole CI,
+the convert, settle, hold and halving decks cut or probed, the model bench and model copies, the
+sequencer under mutation, the stock flow, and the records against the documents). Figures in
+this table are that review's and were not rerun for it; the plan was changed for each finding,
+and the findings still open stand in ``signoff/pending`` under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NB1
+     - The auto-zero's held noise on the 0.5 pF auxiliary storage enters every transfer of a
+       conversion and is drawn nowhere in the model; at 50 to 70 uV it would take the model's
+       SNDR at ff_hot to 50.5 to 49.95 dB.
+     - critical
+     - Not made yet: .noise of the auto-zero circuit, referred through the gm ratio and drawn
+       once a conversion.
+     - Open (``model_noise``); the README's Model section and the datasheet's noise and SNDR
+       rows state the omission.
+   * - NB2
+     - The model's noise terms do not follow the events that sample them: the strobe term is too
+       large and each transfer's frozen OTA noise is drawn as bare kT/C_IN.
+     - major
+     - Not made yet: each term from .noise of its own configuration.
+     - Open (``model_noise``).
+   * - NB3
+     - The model's leakage terms are half size, integrated while avc ties the plate to VCMI, and
+       counted twice for C_DAC.
+     - major
+     - Not made yet: each plate's leakage at full differential size, only while it floats.
+     - Open (``model_leakage``).
+   * - NB4
+     - The stretch SNDR arithmetic in the plan was wrong: 53 dB needs noise of 0.207 LSB or less,
+       and larger capacitors alone cannot reach it with today's strobe term.
+     - major
+     - Not made yet: capacitors, auxiliary storage and OTA sized for 53 dB at ff_hot within
+       30 uW after NB1 and NB2.
+     - Open (``sndr_stretch``, ``stretch_sizing``).
+   * - NB5
+     - Model parameters come from no simulation at the corner: typed capacitances, a gain of
+       exactly 0.5, a typed transfer time, and a comparator offset from a DC sweep with the
+       latch in reset.
+     - major
+     - Not made yet: capacitances from the extracted core at the corner; the comparator
+       threshold by bisection over strobes in the frame.
+     - Open (``model_offset``, ``model_parameters``).
+   * - NB6
+     - The settle bench stretches cycles of conversion 0, right after the supply ramp, at an
+       operating point the running converter never reaches.
+     - major
+     - Not made yet: stretch a conversion after warm-up conversions; print the common modes at
+       each sample time.
+     - Open (``settle_warmup``).
+   * - NB7
+     - The VCMI excursion at ff_hot is a start-up leftover that decays over the first
+       conversions; conversion 0 after power-up converts off by about 3 LSB and VALID still
+       rises for it.
+     - major
+     - The README and the datasheet's VALID row state that the first conversion is not valid.
+       Not made yet: VALID held low in conversion 0, checked by the logic bench; VCMI printed from
+       the second conversion on.
+     - Open (``vcmi_excursion``, ``first_conversion``).
+   * - NB8
+     - CI is over the project's 200 CPU-minutes; the offset bench is about half of it and reads
+       each sample only to about +/-0.5 LSB; the agree bench repeats the convert bench's
+       transistor codes.
+     - major
+     - Not made yet: an offset bench to 0.1 LSB in a CPU-minute a sample; code error rows taken
+       from the agree bench's transistor run.
+     - Open (``ci_time``, ``offset_resolution``).
+   * - NB9
+     - input_plate_leakage is worse at negative full scale (-44.0 pA) than recorded, and about
+       half of it is NMOS subthreshold, not PMOS GIDL as the pending reason says.
+     - minor
+     - Not made yet: both polarities measured and the worst taken; the pending reason rewritten.
+     - Open (``vistrel:spec:input_plate_leakage``).
+   * - NB10
+     - The README's halving figure covers shares 2 to 6 without saying so; the drawn twins carry
+       more junction than the schematic; XMAT's comment gives 0.7 uA where it carries 0.566 uA.
+     - minor
+     - Not made yet.
+     - Open (``halving_docs``).
+   * - NB11
+     - The gap bench sees no request skew, the clr gate pair drives nothing,
+       ``doc/switch_phases.rst`` lists a clrb that does not exist, and the power bench simulates
+       Yosys's cells rather than the flow's netlist.
+     - minor
+     - Not made yet.
+     - Open (``request_skew``).
+   * - NB12
+     - Documents drift from the records, the datasheet lacks several figures an integrator
+       needs, no error budget is committed, and the README reads like a log.
+     - major
+     - Not made yet.
+     - Open (``documents_drift``).
+   * - NB13
+     - The kit's antenna deck reports 8 items on the drawn core at the capacitance twins beside
+       the axis; signoff runs no antenna rules on a drawn block.
+     - major
+     - Not made yet: twins' gates tied low locally; the project's own antenna check in
+       ``make check``.
+     - Open (``antenna``).
+   * - NB14
+     - On a fresh machine ``make datasheet`` stops with no matplotlib, and CI neither installs
+       it nor draws a plot.
+     - minor
+     - Not made yet: .ci/run installs the plotter and draws the plots once.
+     - Open (``plots_in_ci``).
+
+Review of the plan's change after NB1 to NB12
+---------------------------------------------
+
+The plan's changed budgets, CI, benches and model were read against the specification, the
+netlists and the records, with small Python models and no circuit simulation. Each finding bears
+on a change not made yet, so each stays open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PC1
+     - At 2.5 times the capacitance, avc and str or crs in series with C_IN leave the input
+       transfer 0.63 to 1.4 LSB off at ss_cold.
+     - major
+     - Transfer time constant, switches included, under 95 ns; the switches widened with C_IN.
+     - Open (``stretch_sizing``).
+   * - PC2
+     - The plan's noise table was mis-summed; 53 dB needs the auto-zero term at 10 uV or less.
+     - major
+     - Sizing aims at 53 dB within 30 uW with the auxiliary storage sized explicitly.
+     - Open (``stretch_sizing``).
+   * - PC3
+     - At the larger size the auto-zero loop's time constant leaves 5 to 7 % of the offset,
+       against the transfer_error row.
+     - major
+     - Auxiliary gm grows with the capacitance to keep 350 ns or less.
+     - Open (``stretch_sizing``).
+   * - PC4
+     - The plan's CI budget under-counted the offset bench's warm-up conversions.
+     - major
+     - CI budget built from per-conversion costs; bound stays at 200 CPU-minutes.
+     - Open (``ci_time``).
+   * - PC5
+     - Moving the code error rows to the agree bench would leave endpoint_gain alone on the
+       convert bench.
+     - minor
+     - The agree bench prints endpoint_gain too.
+     - Open with NB8 (``ci_time``).
+   * - PC6
+     - The area line assumed 8.5 pF of capacitors.
+     - minor
+     - Area restated for the chosen size.
+     - Open (``stretch_sizing``).
